@@ -1,0 +1,78 @@
+# lanetimeadc
+
+SHELL := /bin/bash
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bias_core vtc_clock vtc_half delay_cell line_bias phase_det
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+CONFIG := signoff/lanetimeadc.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM := build/signoff/lanetimeadc.sim.convert/spec/convert
+
+ifeq ($(strip $(HOME)),)
+export HOME := $(shell mktemp -d)
+endif
+
+.PHONY: all setup build netlist rtl nodesets typ corners test test-scripts signoff layout model encoder sweeps clean
+
+all: build
+
+build: setup netlist rtl nodesets
+
+# Install packages the scripts use
+setup:
+	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib; }
+
+# Netlist leaf cells
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory' -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Idle-state nodesets for the whole-converter benches
+nodesets: build/bench/idle_nodesets.inc build/bench/vernier_nodesets.inc
+
+build/bench/idle_nodesets.inc: spice/vernier.spice scripts/idle_nodesets.tcl
+	@mkdir -p build/bench
+	tclsh scripts/idle_nodesets.tcl $< xadc.xvernier $@
+
+build/bench/vernier_nodesets.inc: spice/vernier.spice scripts/idle_nodesets.tcl
+	@mkdir -p build/bench
+	tclsh scripts/idle_nodesets.tcl $< xv $@
+
+# Compile encoder for d_cosim
+rtl: build/rtl/encoder_cosim.vvp
+
+build/rtl/encoder_cosim.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $^
+
+# Whole converter at typical
+typ: build
+	signoff sim $(CONFIG) convert --corner tt
+	@grep -h "ramp codes" $(SIM)/tt/command.log
+
+# Ramp at every corner
+corners: build
+	signoff sim $(CONFIG) convert --corner tt,ss_cold,ff_hot
+	signoff sim $(CONFIG) offset --samples 20
+	signoff sim $(CONFIG) linearity --samples 10
+	@for corner in tt ss_cold ff_hot; do echo -n "$$corner "; grep -h "ramp codes" $(SIM)/$$corner/command.log; done
+
+# Project tests and sign-off
+test: build test-scripts signoff
+
+test-scripts:
+	tclsh tests/all.tcl
+
+signoff: build
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
+
+layout model encoder sweeps:
+	@echo "make $@: not built yet, see signoff/pending"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,188 @@
+lanetimeadc convert part
+.include spice/lanetimeadc.spice
+.include benches/common.inc
+.include build/bench/idle_nodesets.inc
+
+* One part converts samples first to first+3 of the 16-sample ramp. Its first
+* conversion repeats the sample before, so each measured sample has its history.
+.param first=0
+.param vcm=0.5 span=0.416 rsource=1k
+
+* supply and tuning
+vdd vdd 0 {vdd}
+vtunes tune_s_src 0 {tune_s}
+vtunef tune_f_src 0 {tune_f}
+rtunes tune_s_src tune_s 10k
+rtunef tune_f_src tune_f 10k
+
+* sampling clock, first fall at 20 ns
+vclk clk_src 0 pulse({vdd} 0 20n 100p 100p 19.9n 40n)
+rclk clk_src clk 50
+
+* ramp samples, one step each track phase
+vinp inp_src 0 pwl(0 {vcm+span*(max(first-1+0,0)/15-0.5)/2} 39n
++ {vcm+span*(max(first-1+0,0)/15-0.5)/2} 40n {vcm+span*(max(first-1+1,0)/15-0.5)/2} 79n
++ {vcm+span*(max(first-1+1,0)/15-0.5)/2} 80n {vcm+span*(max(first-1+2,0)/15-0.5)/2} 119n
++ {vcm+span*(max(first-1+2,0)/15-0.5)/2} 120n {vcm+span*(max(first-1+3,0)/15-0.5)/2} 159n
++ {vcm+span*(max(first-1+3,0)/15-0.5)/2} 160n {vcm+span*(max(first-1+4,0)/15-0.5)/2} 199n
++ {vcm+span*(max(first-1+4,0)/15-0.5)/2})
+vinn inn_src 0 pwl(0 {vcm-span*(max(first-1+0,0)/15-0.5)/2} 39n
++ {vcm-span*(max(first-1+0,0)/15-0.5)/2} 40n {vcm-span*(max(first-1+1,0)/15-0.5)/2} 79n
++ {vcm-span*(max(first-1+1,0)/15-0.5)/2} 80n {vcm-span*(max(first-1+2,0)/15-0.5)/2} 119n
++ {vcm-span*(max(first-1+2,0)/15-0.5)/2} 120n {vcm-span*(max(first-1+3,0)/15-0.5)/2} 159n
++ {vcm-span*(max(first-1+3,0)/15-0.5)/2} 160n {vcm-span*(max(first-1+4,0)/15-0.5)/2} 199n
++ {vcm-span*(max(first-1+4,0)/15-0.5)/2})
+rinp inp_src inp {rsource}
+rinn inn_src inn {rsource}
+
+* converter
+xadc vdd 0 inp inn clk tune_s tune_f t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37
++ t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59
++ t60 t61 t62 lanetimeadc
+
+* encoder input pins
+xload0 t0 0 0 vdd vdd nc0 sky130_fd_sc_hd__inv_1
+xload1 t1 0 0 vdd vdd nc1 sky130_fd_sc_hd__inv_1
+xload2 t2 0 0 vdd vdd nc2 sky130_fd_sc_hd__inv_1
+xload3 t3 0 0 vdd vdd nc3 sky130_fd_sc_hd__inv_1
+xload4 t4 0 0 vdd vdd nc4 sky130_fd_sc_hd__inv_1
+xload5 t5 0 0 vdd vdd nc5 sky130_fd_sc_hd__inv_1
+xload6 t6 0 0 vdd vdd nc6 sky130_fd_sc_hd__inv_1
+xload7 t7 0 0 vdd vdd nc7 sky130_fd_sc_hd__inv_1
+xload8 t8 0 0 vdd vdd nc8 sky130_fd_sc_hd__inv_1
+xload9 t9 0 0 vdd vdd nc9 sky130_fd_sc_hd__inv_1
+xload10 t10 0 0 vdd vdd nc10 sky130_fd_sc_hd__inv_1
+xload11 t11 0 0 vdd vdd nc11 sky130_fd_sc_hd__inv_1
+xload12 t12 0 0 vdd vdd nc12 sky130_fd_sc_hd__inv_1
+xload13 t13 0 0 vdd vdd nc13 sky130_fd_sc_hd__inv_1
+xload14 t14 0 0 vdd vdd nc14 sky130_fd_sc_hd__inv_1
+xload15 t15 0 0 vdd vdd nc15 sky130_fd_sc_hd__inv_1
+xload16 t16 0 0 vdd vdd nc16 sky130_fd_sc_hd__inv_1
+xload17 t17 0 0 vdd vdd nc17 sky130_fd_sc_hd__inv_1
+xload18 t18 0 0 vdd vdd nc18 sky130_fd_sc_hd__inv_1
+xload19 t19 0 0 vdd vdd nc19 sky130_fd_sc_hd__inv_1
+xload20 t20 0 0 vdd vdd nc20 sky130_fd_sc_hd__inv_1
+xload21 t21 0 0 vdd vdd nc21 sky130_fd_sc_hd__inv_1
+xload22 t22 0 0 vdd vdd nc22 sky130_fd_sc_hd__inv_1
+xload23 t23 0 0 vdd vdd nc23 sky130_fd_sc_hd__inv_1
+xload24 t24 0 0 vdd vdd nc24 sky130_fd_sc_hd__inv_1
+xload25 t25 0 0 vdd vdd nc25 sky130_fd_sc_hd__inv_1
+xload26 t26 0 0 vdd vdd nc26 sky130_fd_sc_hd__inv_1
+xload27 t27 0 0 vdd vdd nc27 sky130_fd_sc_hd__inv_1
+xload28 t28 0 0 vdd vdd nc28 sky130_fd_sc_hd__inv_1
+xload29 t29 0 0 vdd vdd nc29 sky130_fd_sc_hd__inv_1
+xload30 t30 0 0 vdd vdd nc30 sky130_fd_sc_hd__inv_1
+xload31 t31 0 0 vdd vdd nc31 sky130_fd_sc_hd__inv_1
+xload32 t32 0 0 vdd vdd nc32 sky130_fd_sc_hd__inv_1
+xload33 t33 0 0 vdd vdd nc33 sky130_fd_sc_hd__inv_1
+xload34 t34 0 0 vdd vdd nc34 sky130_fd_sc_hd__inv_1
+xload35 t35 0 0 vdd vdd nc35 sky130_fd_sc_hd__inv_1
+xload36 t36 0 0 vdd vdd nc36 sky130_fd_sc_hd__inv_1
+xload37 t37 0 0 vdd vdd nc37 sky130_fd_sc_hd__inv_1
+xload38 t38 0 0 vdd vdd nc38 sky130_fd_sc_hd__inv_1
+xload39 t39 0 0 vdd vdd nc39 sky130_fd_sc_hd__inv_1
+xload40 t40 0 0 vdd vdd nc40 sky130_fd_sc_hd__inv_1
+xload41 t41 0 0 vdd vdd nc41 sky130_fd_sc_hd__inv_1
+xload42 t42 0 0 vdd vdd nc42 sky130_fd_sc_hd__inv_1
+xload43 t43 0 0 vdd vdd nc43 sky130_fd_sc_hd__inv_1
+xload44 t44 0 0 vdd vdd nc44 sky130_fd_sc_hd__inv_1
+xload45 t45 0 0 vdd vdd nc45 sky130_fd_sc_hd__inv_1
+xload46 t46 0 0 vdd vdd nc46 sky130_fd_sc_hd__inv_1
+xload47 t47 0 0 vdd vdd nc47 sky130_fd_sc_hd__inv_1
+xload48 t48 0 0 vdd vdd nc48 sky130_fd_sc_hd__inv_1
+xload49 t49 0 0 vdd vdd nc49 sky130_fd_sc_hd__inv_1
+xload50 t50 0 0 vdd vdd nc50 sky130_fd_sc_hd__inv_1
+xload51 t51 0 0 vdd vdd nc51 sky130_fd_sc_hd__inv_1
+xload52 t52 0 0 vdd vdd nc52 sky130_fd_sc_hd__inv_1
+xload53 t53 0 0 vdd vdd nc53 sky130_fd_sc_hd__inv_1
+xload54 t54 0 0 vdd vdd nc54 sky130_fd_sc_hd__inv_1
+xload55 t55 0 0 vdd vdd nc55 sky130_fd_sc_hd__inv_1
+xload56 t56 0 0 vdd vdd nc56 sky130_fd_sc_hd__inv_1
+xload57 t57 0 0 vdd vdd nc57 sky130_fd_sc_hd__inv_1
+xload58 t58 0 0 vdd vdd nc58 sky130_fd_sc_hd__inv_1
+xload59 t59 0 0 vdd vdd nc59 sky130_fd_sc_hd__inv_1
+xload60 t60 0 0 vdd vdd nc60 sky130_fd_sc_hd__inv_1
+xload61 t61 0 0 vdd vdd nc61 sky130_fd_sc_hd__inv_1
+xload62 t62 0 0 vdd vdd nc62 sky130_fd_sc_hd__inv_1
+
+* encoder in Icarus
+vreset reset_src 0 pwl(0 0 5n 0 5.1n {vdd})
+.model tobits adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model tolevel dac_bridge out_low=0 out_high=1 t_rise=10p t_fall=10p
+.model encoder d_cosim simulation="ivlng" sim_args=["encoder_cosim.vvp"]
+abits [clk reset_src] [dclk dreset] tobits
+atherm [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22
++ t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44
++ t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62] [d0 d1 d2 d3 d4
++ d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27
++ d28 d29 d30 d31 d32 d33 d34 d35 d36 d37 d38 d39 d40 d41 d42 d43 d44 d45 d46 d47 d48 d49
++ d50 d51 d52 d53 d54 d55 d56 d57 d58 d59 d60 d61 d62] tobits
+aencoder [dclk dreset d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d48 d47 d46
++ d45 d44 d43 d42 d41 d40 d39 d38 d37 d36 d35 d34 d33 d32 d31 d30 d29 d28 d27 d26 d25 d24
++ d23 d22 d21 d20 d19 d18 d17 d16 d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [c5 c4 c3 c2 c1 c0] encoder
+alevel [c5 c4 c3 c2 c1 c0] [b5 b4 b3 b2 b1 b0] tolevel
+
+.control
+* keep equal to the .param first above
+let first = 0
+
+* Keep ngspice's default truncation tolerance, which the encoder's XSPICE devices would otherwise lower to 1
+set xtrtol=7
+
+save b0 b1 b2 b3 b4 b5 vdd i(vdd)
+let detector = 0
+while detector < 63
+  save xadc.xvernier.xdet{$&detector}.outp xadc.xvernier.xdet{$&detector}.outn
+  let detector = detector + 1
+end
+tran 20p 240n
+
+* read each code one cycle after its sample
+let conversion = 1
+while conversion < 5
+  let at = 70n + 40n*conversion
+  meas tran bit0 find v(b0) at=$&at
+  meas tran bit1 find v(b1) at=$&at
+  meas tran bit2 find v(b2) at=$&at
+  meas tran bit3 find v(b3) at=$&at
+  meas tran bit4 find v(b4) at=$&at
+  meas tran bit5 find v(b5) at=$&at
+  let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5
+  let sample = first - 1 + conversion
+  echo "code_$&sample = $&code"
+  let conversion = conversion + 1
+end
+
+* average supply power over the measured samples
+meas tran supply avg v(vdd) from=60n to=220n
+meas tran supply_current avg i(vdd) from=60n to=220n
+let power_mw = -supply_current*supply*1000
+echo "power_mw = $&power_mw"
+
+* time each detector's decision after its sampling edge, named decide_<sample*100+detector>
+let half = supply/2
+let conversion = 1
+while conversion < 5
+  let sampled = 20n + 40n*conversion
+  let next = sampled + 40n
+  let sample = first - 1 + conversion
+  let detector = 0
+  while detector < 63
+    let spread = abs(v(xadc.xvernier.xdet{$&detector}.outp) - v(xadc.xvernier.xdet{$&detector}.outn))
+    let decided = 0
+    meas tran decided when spread=$&half rise=1 from=$&sampled to=$&next
+    let index = sample*100 + detector
+    if decided gt sampled
+      let delay_ns = (decided - sampled)*1e9
+      echo "decide_$&index = $&delay_ns"
+    else
+      echo "decide_$&index = failed"
+    end
+    let detector = detector + 1
+  end
+  let conversion = conversion + 1
+end
+.endc
+.end

@@ -1,0 +1,48 @@
+# Full scale from edge times
+
+source [file join [file dirname [info script]] figures.tcl]
+
+# Compute full scale, step, gain and zero-input code from a dict of edge figures
+proc fullscale_from_edges {inputs} {
+    if {![dict exists $inputs vtest_mv]} {
+        dict set inputs vtest_mv 100.0
+    }
+    set names {dt_neg dt_pos ts_0 ts_62 tf_0 tf_62 lead0_zero vdd vtest_mv}
+    set checked [require_inputs $inputs $names fullscale]
+    dict with checked {}
+
+    if {$vtest_mv <= 0} {
+        error "fullscale: test voltage is $vtest_mv mV, it must be positive"
+    }
+    if {$vdd <= 0} {
+        error "fullscale: vdd is $vdd V, it must be positive"
+    }
+
+    # Check that START leads at both end taps
+    foreach tap {0 62} {
+        set slow [set ts_$tap]
+        set fast [set tf_$tap]
+        if {$slow >= $fast} {
+            error "fullscale: START does not lead at tap $tap (ts_$tap $slow ps, tf_$tap $fast ps)"
+        }
+    }
+
+    # Derive gain and mean step
+    set gain [expr {($dt_pos - $dt_neg) / (2.0 * $vtest_mv)}]
+    if {$gain <= 0} {
+        error "fullscale: gain is $gain ps/mV (dt_neg $dt_neg ps, dt_pos $dt_pos ps), it must be positive"
+    }
+    set step [expr {(($ts_62 - $ts_0) - ($tf_62 - $tf_0)) / 62.0}]
+    if {$step <= 0} {
+        error "fullscale: step is $step ps, the slow line must be slower than the fast line"
+    }
+
+    # Scale to full scale and zero-input code
+    set fs [expr {64.0 * $step / $gain}]
+    return [dict create \
+        fs_mv $fs \
+        fs_norm_mv [expr {$fs * 1.8 / $vdd}] \
+        step_ps $step \
+        gain_ps_per_mv $gain \
+        zero_code [expr {$lead0_zero / $step + 1.0}]]
+}
