@@ -46,6 +46,7 @@ set status [catch {
     dict set results late_decisions [dict get $timing late]
     dict set results t_last_ns [dict get $timing latest_ns]
     dict incr results errors [dict get $timing late]
+    dict set results power_mw [figure $figures power_mw]
 } message]
 
 if {$status} {
@@ -54,4 +55,4 @@ if {$status} {
 }
 puts "ramp codes: $codes"
 puts "latest decision: [dict get $timing latest]"
-print_figures $results {errors reversals missing_ends late_decisions t_last_ns}
+print_figures $results {errors reversals missing_ends late_decisions t_last_ns power_mw}

@@ -6,6 +6,9 @@ lanetimeadc full scale
 .param vcm=0.5 rsource=1k
 .param dneg=-0.1 dzero=0 dpos=0.1 dtop=0.2
 
+* KLU with device bypass, as in convert
+.options klu bypass=1
+
 * supply and tuning
 vdd vdd 0 {vdd}
 vtunes tune_s_src 0 {tune_s}

@@ -2,21 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] .. scripts offset.tcl]
 
-set status [catch {
-    set log [post_log $argv]
-    puts "offset_post: reading $log"
-    set figures [read_figures $log]
-
-    # Gather the three edge spacings
-    set inputs [dict create]
-    foreach name {vstep_mv dt_neg dt_zero dt_pos} {
-        dict set inputs $name [figure $figures $name]
-    }
-    set results [input_offset $inputs]
-} message]
-
-if {$status} {
-    puts stderr "offset_post: $message"
-    exit 1
-}
-print_figures $results {offset_mv gain_ps_per_mv}
+post_main offset_post $argv {apply {figures {
+    # The three edge spacings around zero input
+    input_offset [named_figures $figures {vstep_mv dt_neg dt_zero dt_pos}]
+}}} {offset_mv gain_ps_per_mv}

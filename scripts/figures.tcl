@@ -140,3 +140,27 @@ proc print_figures {results names} {
         puts [format "%s = %.6g" $name [dict get $results $name]]
     }
 }
+
+# Pick named figures into a dict of inputs
+proc named_figures {figures names} {
+    set inputs [dict create]
+    foreach name $names {
+        dict set inputs $name [figure $figures $name]
+    }
+    return $inputs
+}
+
+# Body of a post script: read the bench log, compute results from its
+# figures with the command prefix, and print the chosen results, or exit 1
+# with the tag and the reason
+proc post_main {tag arguments compute outputs} {
+    if {[catch {
+        set log [post_log $arguments]
+        puts "$tag: reading $log"
+        set results [{*}$compute [read_figures $log]]
+    } message]} {
+        puts stderr "$tag: $message"
+        exit 1
+    }
+    print_figures $results $outputs
+}

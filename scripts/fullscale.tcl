@@ -37,9 +37,12 @@ proc fullscale_from_edges {inputs} {
         error "fullscale: step is $step ps, the slow line must be slower than the fast line"
     }
 
-    # Scale to full scale and zero-input code
+    # Scale to full scale and zero-input code; the cell delays are the mean
+    # tap-to-tap times of each line
     set fs [expr {64.0 * $step / $gain}]
     return [dict create \
+        slow_cell_ps [expr {($ts_62 - $ts_0) / 62.0}] \
+        fast_cell_ps [expr {($tf_62 - $tf_0) / 62.0}] \
         fs_mv $fs \
         fs_norm_mv [expr {$fs * 1.8 / $vdd}] \
         step_ps $step \

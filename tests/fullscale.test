@@ -42,6 +42,11 @@ test fullscale-1.4 {a zero-input lead below mid-scale gives a low code} -body {
     dict get [fullscale_from_edges [dict merge $nominal {lead0_zero 950}]] zero_code
 } -match near -result 21
 
+test fullscale-1.5 {cell delays are each line's mean tap-to-tap time} -body {
+    set result [fullscale_from_edges $nominal]
+    list [dict get $result slow_cell_ps] [dict get $result fast_cell_ps]
+} -match near -result {142.5 95}
+
 # Full scale comes from edge times alone, so a part of any full scale reads
 # its own value, including the small parts whose half-scale codes saturate.
 test fullscale-2.1 {DR-6: a 280 mVpp part reads 280, not a saturated pass} -body {

@@ -1,12 +1,17 @@
-lanetimeadc convert part
+lanetimeadc convert
 .include spice/lanetimeadc.spice
 .include benches/common.inc
 .include build/bench/idle_nodesets.inc
 
-* One part converts samples first to first+3 of the 16-sample ramp. Its first
-* conversion repeats the sample before, so each measured sample has its history.
-.param first=0
+* Seventeen conversions: the first repeats sample 0 so that every measured
+* sample has a conversion before it, then the 16-sample ramp over 130% of
+* 320 mVpp differential.
 .param vcm=0.5 span=0.416 rsource=1k
+.func level(k) {vcm+span*(k/15-0.5)/2}
+
+* KLU with device bypass: the default sparse solver took more than twice the time,
+* and KLU without bypass fails at the first time point (design notes)
+.options klu bypass=1
 
 * supply and tuning
 vdd vdd 0 {vdd}
@@ -15,26 +20,49 @@ vtunef tune_f_src 0 {tune_f}
 rtunes tune_s_src tune_s 10k
 rtunef tune_f_src tune_f 10k
 
-* sampling clock, first fall at 20 ns
+* sampling clock through a 50 Ohm driver, first fall at 20 ns
 vclk clk_src 0 pulse({vdd} 0 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* ramp samples, one step each track phase
-vinp inp_src 0 pwl(0 {vcm+span*(max(first-1+0,0)/15-0.5)/2} 39n
-+ {vcm+span*(max(first-1+0,0)/15-0.5)/2} 40n {vcm+span*(max(first-1+1,0)/15-0.5)/2} 79n
-+ {vcm+span*(max(first-1+1,0)/15-0.5)/2} 80n {vcm+span*(max(first-1+2,0)/15-0.5)/2} 119n
-+ {vcm+span*(max(first-1+2,0)/15-0.5)/2} 120n {vcm+span*(max(first-1+3,0)/15-0.5)/2} 159n
-+ {vcm+span*(max(first-1+3,0)/15-0.5)/2} 160n {vcm+span*(max(first-1+4,0)/15-0.5)/2} 199n
-+ {vcm+span*(max(first-1+4,0)/15-0.5)/2})
-vinn inn_src 0 pwl(0 {vcm-span*(max(first-1+0,0)/15-0.5)/2} 39n
-+ {vcm-span*(max(first-1+0,0)/15-0.5)/2} 40n {vcm-span*(max(first-1+1,0)/15-0.5)/2} 79n
-+ {vcm-span*(max(first-1+1,0)/15-0.5)/2} 80n {vcm-span*(max(first-1+2,0)/15-0.5)/2} 119n
-+ {vcm-span*(max(first-1+2,0)/15-0.5)/2} 120n {vcm-span*(max(first-1+3,0)/15-0.5)/2} 159n
-+ {vcm-span*(max(first-1+3,0)/15-0.5)/2} 160n {vcm-span*(max(first-1+4,0)/15-0.5)/2} 199n
-+ {vcm-span*(max(first-1+4,0)/15-0.5)/2})
+* ramp, one level each track phase
+vinp inp_src 0 pwl(0 {level(0)} 39n {level(0)}
++ 40n {level(0)} 79n {level(0)}
++ 80n {level(1)} 119n {level(1)}
++ 120n {level(2)} 159n {level(2)}
++ 160n {level(3)} 199n {level(3)}
++ 200n {level(4)} 239n {level(4)}
++ 240n {level(5)} 279n {level(5)}
++ 280n {level(6)} 319n {level(6)}
++ 320n {level(7)} 359n {level(7)}
++ 360n {level(8)} 399n {level(8)}
++ 400n {level(9)} 439n {level(9)}
++ 440n {level(10)} 479n {level(10)}
++ 480n {level(11)} 519n {level(11)}
++ 520n {level(12)} 559n {level(12)}
++ 560n {level(13)} 599n {level(13)}
++ 600n {level(14)} 639n {level(14)}
++ 640n {level(15)} 679n {level(15)})
+vinn inn_src 0 pwl(0 {2*vcm-level(0)} 39n {2*vcm-level(0)}
++ 40n {2*vcm-level(0)} 79n {2*vcm-level(0)}
++ 80n {2*vcm-level(1)} 119n {2*vcm-level(1)}
++ 120n {2*vcm-level(2)} 159n {2*vcm-level(2)}
++ 160n {2*vcm-level(3)} 199n {2*vcm-level(3)}
++ 200n {2*vcm-level(4)} 239n {2*vcm-level(4)}
++ 240n {2*vcm-level(5)} 279n {2*vcm-level(5)}
++ 280n {2*vcm-level(6)} 319n {2*vcm-level(6)}
++ 320n {2*vcm-level(7)} 359n {2*vcm-level(7)}
++ 360n {2*vcm-level(8)} 399n {2*vcm-level(8)}
++ 400n {2*vcm-level(9)} 439n {2*vcm-level(9)}
++ 440n {2*vcm-level(10)} 479n {2*vcm-level(10)}
++ 480n {2*vcm-level(11)} 519n {2*vcm-level(11)}
++ 520n {2*vcm-level(12)} 559n {2*vcm-level(12)}
++ 560n {2*vcm-level(13)} 599n {2*vcm-level(13)}
++ 600n {2*vcm-level(14)} 639n {2*vcm-level(14)}
++ 640n {2*vcm-level(15)} 679n {2*vcm-level(15)})
 rinp inp_src inp {rsource}
 rinn inn_src inn {rsource}
 
+* converter
 * converter
 xadc vdd 0 inp inn clk tune_s tune_f t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37
@@ -125,9 +153,6 @@ aencoder [dclk dreset d62 d61 d60 d59 d58 d57 d56 d55 d54 d53 d52 d51 d50 d49 d4
 alevel [c5 c4 c3 c2 c1 c0] [b5 b4 b3 b2 b1 b0] tolevel
 
 .control
-* keep equal to the .param first above
-let first = 0
-
 * Keep ngspice's default truncation tolerance, which the encoder's XSPICE devices would otherwise lower to 1
 set xtrtol=7
 
@@ -137,12 +162,12 @@ while detector < 63
   save xadc.xvernier.xdet{$&detector}.outp xadc.xvernier.xdet{$&detector}.outn
   let detector = detector + 1
 end
-tran 20p 240n
+tran 0.1n 720n
 
-* read each code one cycle after its sample
-let conversion = 1
-while conversion < 5
-  let at = 70n + 40n*conversion
+* read each code 50 ns after its sampling edge, after the register's falling edge
+let sample = 0
+while sample < 16
+  let at = 110n + 40n*sample
   meas tran bit0 find v(b0) at=$&at
   meas tran bit1 find v(b1) at=$&at
   meas tran bit2 find v(b2) at=$&at
@@ -150,24 +175,22 @@ while conversion < 5
   meas tran bit4 find v(b4) at=$&at
   meas tran bit5 find v(b5) at=$&at
   let code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5
-  let sample = first - 1 + conversion
   echo "code_$&sample = $&code"
-  let conversion = conversion + 1
+  let sample = sample + 1
 end
 
-* average supply power over the measured samples
-meas tran supply avg v(vdd) from=60n to=220n
-meas tran supply_current avg i(vdd) from=60n to=220n
+* average supply power over the 16 ramp conversions
+meas tran supply avg v(vdd) from=60n to=700n
+meas tran supply_current avg i(vdd) from=60n to=700n
 let power_mw = -supply_current*supply*1000
 echo "power_mw = $&power_mw"
 
 * time each detector's decision after its sampling edge, named decide_<sample*100+detector>
 let half = supply/2
-let conversion = 1
-while conversion < 5
-  let sampled = 20n + 40n*conversion
+let sample = 0
+while sample < 16
+  let sampled = 60n + 40n*sample
   let next = sampled + 40n
-  let sample = first - 1 + conversion
   let detector = 0
   while detector < 63
     let spread = abs(v(xadc.xvernier.xdet{$&detector}.outp) - v(xadc.xvernier.xdet{$&detector}.outn))
@@ -182,7 +205,7 @@ while conversion < 5
     end
     let detector = detector + 1
   end
-  let conversion = conversion + 1
+  let sample = sample + 1
 end
 .endc
 .end
