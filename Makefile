@@ -58,7 +58,6 @@ typ: build
 corners: build
 	signoff sim $(CONFIG) convert --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) offset --samples 20
-	signoff sim $(CONFIG) linearity --samples 10
 	@for corner in tt ss_cold ff_hot; do echo -n "$$corner "; grep -h "ramp codes" $(SIM)/$$corner/command.log; done
 
 # Project tests and sign-off

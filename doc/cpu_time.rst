@@ -1,59 +1,109 @@
 CPU time
 ========
 
-Every figure below is the CPU time of one ngspice thread, read from ``/usr/bin/time``, the shell's ``time`` around ``signoff sim``, or ngspice's own ``rusage``. No test gates on these numbers.
+Every figure below is the CPU time of one ngspice thread, read from the shell's ``time`` around ``signoff sim`` or ``ngspice -b``, or from ngspice's own ``rusage``. No test gates on these numbers. The budget is 100 CPU minutes for a whole ``signoff run``, aiming at 60, so that ``.ci/run`` ends within 60 minutes on 2 cores (design-review finding DR-12).
 
-The machine has 8 cores and 24 GB. A whole-converter run of ngspice holds about 2.5 GB and a run of the Vernier alone about 2.3 GB, because every kit device instance carries its own copies of the binned models. Runs are bound by memory bandwidth as much as by the cores, so the same run takes two to three times the CPU when seven others share the machine. The table gives the conditions of each figure.
+A whole-converter run of ngspice holds about 2.5 GB, because every kit device instance carries its own copies of the binned models. signoff runs as many simulations at once as the process may use cores (``taskset -c 0,1`` gives two).
+
+Benches in CI
+-------------
+
+Times at tt, measured on the current sources on the 8-core machine while one to three other ngspice runs shared it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Run
-     - CPU time
-   * - convert, one 17-conversion run (first Vernier cut)
-     - ``signoff sim ... convert --corner tt``, single deck
-     - 16.4 min
-   * - convert, four parts of five conversions, first cut
-     - ``signoff sim ... convert --corner tt``, parts in parallel, little other load
-     - 48.6 min in all, about 12 min a part, 22 min wall
-   * - convert, four parts of five conversions, with idle nodesets and ``xtrtol=7``
-     - ``signoff sim ... convert --corner tt``, parts in parallel beside three other runs
-     - 186 min in all, about 46 min a part, 47 min wall
-   * - convert, one part of five conversions under a whole ``signoff run``
-     - clean-clone run of ``.ci/run``, part0 at each corner, eight runs sharing the machine
-     - about 45 to 50 min a part at tt, ss_cold and ff_hot, so about 3 hours a corner with the parts in sequence
-   * - operating point of the whole converter without nodesets (no XSPICE devices)
-     - scratch deck at tt, ``op`` alone
-     - 605 s, of which 577 s of analysis
-   * - operating point of the whole converter with idle nodesets (no XSPICE devices)
-     - scratch deck at tt, ``op`` alone
-     - 122 s, of which 106 s of analysis
-   * - one conversion of the whole converter, 64 ns, ``trtol`` 1 against 7
-     - scratch decks at tt with the encoder, four runs sharing the machine
-     - 5137 against 3235 time points, 1047 s against 753 s
+     - Run that timed it
+     - CPU time at tt
+     - Runs in CI
+     - CPU in CI (estimate)
+     - ``minutes``
+   * - convert (17 conversions, 720 ns, 0.1 ns step argument, KLU with device bypass)
+     - ``signoff sim signoff/lanetimeadc.toml convert --corner tt``
+     - 18.4 min
+     - 3 (tt, ss_cold, ff_hot)
+     - 55 min
+     - 55
+   * - fullscale (4 conversions, 180 ns, 20 ps step argument, KLU with device bypass)
+     - ``signoff sim signoff/lanetimeadc.toml fullscale --corner tt``
+     - 5.9 min
+     - 3
+     - 18 min
+     - 20
    * - vtc
-     - ``signoff sim ... vtc --corner tt``
-     - about 16 s alone, 47 s beside other runs
+     - ``signoff sim signoff/lanetimeadc.toml vtc --corner tt``
+     - 0.7 min
+     - 3
+     - 2 min
+     - default (30)
    * - offset
-     - one mismatch sample
+     - one mismatch sample, first cut
      - about 5 s
+     - 20 samples at tt
+     - 2 min
+     - default (30)
    * - startup
-     - ``signoff sim ... startup --corner tt``
-     - about 3 s
-   * - fullscale (four conversions of the whole converter)
-     - ``signoff sim ... fullscale --corner tt``
-     - about 11 min with little other load (first cut), 32.5 min beside seven other runs (with idle nodesets)
-   * - vernier_steps (one run, part of linearity)
-     - first cut, little other load
-     - about 3 min
-   * - detector_offsets (one run, part of linearity)
-     - first cut (67 cycles of 4 ns, 5 ps step), little other load
-     - about 5 min
-   * - detector_offsets (one run, part of linearity)
-     - current deck swept over 104 cycles of 2 ns with a 20 ps step, beside seven other runs
-     - 1001 s
+     - ``signoff sim signoff/lanetimeadc.toml startup --corner tt``
+     - about 4 s
+     - 3, and 3 more for the planted fault ``startup_open``
+     - 0.5 min
+     - default (30)
+   * - Total
+     -
+     -
+     - 
+     - about 78 min
+     -
 
-The single-deck ``convert`` run took more than the 15 minutes that one corner may take, so the bench was split into four parts, each preceded by a conversion at the input before its first sample (design-review finding DR-5). Four parts in parallel at each of three corners then needed about 30 GB, more than the machine has, and the parts now run one after another. A corner of ``convert`` therefore takes four times the wall time of a part, and the bench's time-out in ``signoff/lanetimeadc.toml`` is 240 minutes. ``fullscale`` and ``linearity`` have 90 minutes.
+The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the table below.
 
-A whole ``signoff run`` simulates ``convert`` at three corners, ``linearity`` at three corners and with 10 mismatch samples, ``fullscale`` at three corners, 20 offset samples, the short benches and the planted start-up fault. With the first cut one such run took 273 CPU minutes and 38.5 minutes of wall time on 8 cores with little other load. CI takes far longer than the 30 minutes it aims at, and the convert parts set its length: in a clean-clone run of ``.ci/run`` each convert part took 45 to 50 minutes beside seven other runs, so the three corners of ``convert`` take about three hours.
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - not yet timed on the current sources
+
+Where the convert time goes
+---------------------------
+
+``rusage all`` after the transient of ``convert`` at tt (a copy of the signoff run folder, run with ``ngspice -b`` beside two other runs): 17,705 circuit equations, 17,895 accepted and 7,052 rejected time points, 128,187 Newton iterations (about 5 a time point), 1153 s of analysis, of which 792 s loading the devices, 158 s factoring and 42 s solving. The device load is the cost: about 2,500 BSIM4 instances evaluated about 128,000 times. The 0.1 ns step argument caps the time step, so the 720 ns need at least 7,200 points; edges in flight for most of each conversion add the rest. The operating point takes about 9 s with the idle nodesets, and loading the deck about 12 s.
+
+Earlier timings
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Conditions
+     - CPU time
+   * - convert, 17 conversions, 20 ps step argument, default solver (first cut)
+     - ``signoff sim``, little other load
+     - 16.4 min
+   * - convert, four parts of five conversions, 20 ps step argument
+     - ``signoff sim``, parts in parallel beside three other runs
+     - 186 min in all
+   * - convert part of five conversions, 240 ns, 0.1 ns step argument, default solver
+     - copy of a run folder, several runs sharing the machine
+     - more than 13 min, stopped unfinished
+   * - the same with KLU and device bypass
+     - same conditions
+     - 6.3 min
+   * - the same with KLU alone, or KLU with the trapezoidal method
+     - same conditions
+     - fails at the first time point
+   * - fullscale, 20 ps step argument, default solver without bypass
+     - copy of a run folder at tt
+     - 13.9 min
+   * - fullscale, 50 ps step argument, default solver without bypass
+     - copy of a run folder at tt
+     - 9.9 min
+   * - fullscale, 20 ps step argument, KLU alone
+     - copy of a run folder at tt
+     - fails at the operating point (2.3 min)
+   * - operating point of the whole converter, default solver, without and with idle nodesets
+     - scratch deck at tt
+     - 605 s and 122 s

@@ -10,7 +10,7 @@ Bias and VTC
 
 **Trip level too low.** A trip inverter with a standard PMOS could not trip above about 0.75 V, which gave ramps of 8 to 9 ns at zero input. The trip inverter now has an LVT PMOS, which puts the trip level near 1 V and the zero-input ramp at 5.6 ns.
 
-**First conversion after the operating point.** The clocked bias settles to a slightly different point than the DC solution, so the first conversion after ``.op`` read about 1.5% low at ff_hot. The ``vtc`` and ``offset`` benches run one unmeasured conversion first, and each part of ``convert`` starts by repeating the sample before its first one.
+**First conversion after the operating point.** The clocked bias settles to a slightly different point than the DC solution, so the first conversion after ``.op`` read about 1.5% low at ff_hot. The ``vtc`` and ``offset`` benches run one unmeasured conversion first, and ``convert`` starts with a conversion of its first sample that it does not read.
 
 **Master current under the sign-off settings.** signoff runs ngspice with ``ngbehavior=hsa``, which gave about 9% less I_B than a plain run. The beta multiplier's resistor was sized under signoff's settings (I_B = 10.06 uA at tt).
 
@@ -38,15 +38,45 @@ Encoder and benches
 
 **Encoder bits above 31 lost in co-simulation.** ngspice's Icarus bridge passed only the low 32 bits of a wider port, so a 63-bit thermometer port read zeros in its upper bits and the codes came out wrong. ``rtl/encoder_cosim.sv`` splits the thermometer bus into three 21-bit ports.
 
-**Whole-converter run over its CPU allowance.** One 17-conversion run of the whole converter took 16.5 CPU minutes at tt, over the 15 minutes allowed for one corner. The ``convert`` bench was split into four parts of four samples, each preceded by a conversion at the input before its first sample, to run in parallel. The parts now run one after another for lack of memory (see below and ``doc/cpu_time.rst``).
+**Whole-converter run over its CPU allowance.** One 17-conversion run of the whole converter with a 20 ps step argument took 16.4 CPU minutes at tt, over the 15 minutes allowed for one corner. A first answer split ``convert`` into four parts of four samples, each with its own lead-in conversion. The parts cost more CPU in all, and run together at three corners they needed about 38 GB on a 24 GB machine, so the kernel killed ngspice runs; run one after another they took about three hours a corner beside other runs, and the CI run of that cut passed its time limit and did not land. ``convert`` is now one run again, with the 0.1 ns step argument of the plan and ngspice's KLU solver with device bypass (``.options klu bypass=1`` in the deck). A five-conversion copy took more than 13 minutes with the default solver and 6.3 minutes with KLU and bypass. KLU alone, and KLU with the trapezoidal method, failed at the first time point, and KLU alone fails at the operating point of ``fullscale``; with bypass both converge. The 17-conversion run now takes 18.4 CPU minutes at tt, still over the 7 minutes aimed at; ``doc/cpu_time.rst`` shows where the time goes (device evaluation, about 5 Newton iterations a time point).
 
-**Operating point of the whole converter.** The direct operating point of the whole converter did not converge, and ngspice fell back to gmin stepping, source stepping and finally a transient operating point. Without the encoder's XSPICE devices that alone took 577 s of CPU at tt, about half of what a ``convert`` part was thought to cost. Each block converged on its own, and the failure came only with the VTC driving the lines, where the chains of 79 high-gain stages flipped from one Newton iterate to the next. The whole-converter benches now include ``.nodeset`` lines for the idle state (START and STOP low, every cell output and tap low, every starved node and tap-buffer input high, every detector precharged with Q low), written by ``scripts/idle_nodesets.tcl`` from ``spice/vernier.spice`` into ``build/bench/idle_nodesets.inc``. The direct solution then converges (106 s for the same deck). With the encoder's XSPICE devices the operating point takes two analog passes, about 4 minutes of CPU in a ``convert`` part while other runs share the machine.
+**Device bypass moves the picosecond figures.** Bypass skips a device's evaluation while its terminal voltages barely move, and that shifts the cell delays. ``fullscale`` at tt (copies of one run folder, schematic) read:
 
-**Truncation tolerance lowered by XSPICE.** ngspice lowers ``trtol`` from 7 to 1 as soon as a deck holds an XSPICE device, and the encoder's bridges and ``d_cosim`` are such devices. The ``convert`` parts therefore took 5137 time points for one conversion where every other bench would take 3235 (64 ns run at tt, 1047 s against 753 s of CPU). ``convert_part.sp`` sets ``xtrtol=7``, which keeps ngspice's default tolerance and the same accuracy as the block benches. A larger maximum step was also tried and dropped, because it moved the tap-62 Vernier spacing by 10 ps (0.3 LSB), and a relative tolerance of 2e-3 moved it by 110 ps.
+.. list-table::
+   :header-rows: 1
 
-**Whole-converter runs out of memory in CI.** Every whole-converter run of ngspice holds about 2.5 GB, because each kit device instance carries its own copies of the binned models. signoff runs the three corners of ``convert`` at once beside other benches, so twelve parallel parts and three ``fullscale`` runs needed about 38 GB on a 24 GB machine, and the kernel killed ngspice runs. That is the likely cause of the CI failure of the first cut, and a local run hit the same kills. The four parts of a ``convert`` corner now run one after another, which keeps the three corners at about 7.5 GB together.
+   * - Settings
+     - Slow cell (ps)
+     - Fast cell (ps)
+     - Step (ps)
+     - Gain (ps/mV)
+     - Full scale (mVpp)
+   * - 20 ps step argument, no bypass
+     - 260.55
+     - 210.80
+     - 49.74
+     - 10.35
+     - 307.6
+   * - 50 ps step argument, no bypass
+     - 258.66
+     - 209.56
+     - 49.11
+     - 10.37
+     - 303.2
+   * - 20 ps step argument, KLU with bypass (the bench)
+     - 255.19
+     - 207.13
+     - 48.05
+     - 10.28
+     - 299.0
 
-**Command-bench runs without signoff's simulator settings.** ngspice reads ``.spiceinit`` from its working folder, and signoff writes one only for its own deck runs, so the parts of ``convert`` and the block runs of ``linearity`` ran without ``ngbehavior=hsa`` and without ``num_threads=1``. Under a different behaviour setting the master current differs by about 9%. ``start_run`` in ``scripts/spice_run.tcl`` now writes the same settings into each run folder.
+The step is the difference of two delays five times its size, so a 1% error in each cell delay becomes about 3.5% in the step. The bench keeps bypass to stay inside the CI budget; its full scale reads about 2.8% below the run without bypass at tt. The 10 ps run without bypass is recorded below once it has finished. The codes of ``convert`` moved by at most one against the earlier 20 ps runs without bypass (0 0 0 0 4 10 16 22 29 35 40 46 52 58 63 63 against 0 0 0 0 5 10 16 22 28 34 39 45 51 57 62 63).
+
+**Operating point of the whole converter.** The direct operating point of the whole converter did not converge, and ngspice fell back to gmin stepping, source stepping and finally a transient operating point. Without the encoder's XSPICE devices that alone took 577 s of CPU at tt, about half of what a ``convert`` part was thought to cost. Each block converged on its own, and the failure came only with the VTC driving the lines, where the chains of 79 high-gain stages flipped from one Newton iterate to the next. The whole-converter benches now include ``.nodeset`` lines for the idle state (START and STOP low, every cell output and tap low, every starved node and tap-buffer input high, every detector precharged with Q low), written by ``scripts/idle_nodesets.tcl`` from ``spice/vernier.spice`` into ``build/bench/idle_nodesets.inc``. The direct solution then converges (106 s for the same deck). With the encoder's XSPICE devices the operating point takes two analog passes, about 4 minutes of CPU while other runs shared the machine; with KLU and bypass it now takes about 9 s.
+
+**Truncation tolerance lowered by XSPICE.** ngspice lowers ``trtol`` from 7 to 1 as soon as a deck holds an XSPICE device, and the encoder's bridges and ``d_cosim`` are such devices. The ``convert`` parts therefore took 5137 time points for one conversion where every other bench would take 3235 (64 ns run at tt, 1047 s against 753 s of CPU). ``convert.sp`` sets ``xtrtol=7``, which keeps ngspice's default tolerance and the same accuracy as the block benches. A larger maximum step was also tried and dropped, because it moved the tap-62 Vernier spacing by 10 ps (0.3 LSB), and a relative tolerance of 2e-3 moved it by 110 ps.
+
+**Command-bench runs without signoff's simulator settings.** ngspice reads ``.spiceinit`` from its working folder, and signoff writes one only for its own deck runs, so ``convert`` and the block runs of ``linearity`` ran without ``ngbehavior=hsa`` and without ``num_threads=1``. Under a different behaviour setting the master current differs by about 9%. ``start_run`` in ``scripts/spice_run.tcl`` now writes the same settings into each run folder.
 
 Stage delays with START leading by 4 ns and by 1.6 ns
 -----------------------------------------------------

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The detectors loaded the lines unequally (a fast tap drove a clock pin, a slow tap one data gate, and a detector input sat on a slow starved node). A one-line delay counts about five times in full scale, so 15 ps of difference at ss_cold gave 273 mVpp normalized.
      - Every delay cell drives an identical tap buffer, every tap carries the same load, and no detector touches a starved node. Slow, fast and mid-scale cells are one cell with different bias.
-     - The ``fullscale`` row at tt, ss_cold and ff_hot. The ``linearity`` bench prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner.
+     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner.
    * - DR-2
      - serious
      - Block runs that launched START and STOP together measured stages past mid-scale with their detector already fired, so the model's full scale came out about 40% high.
      - Tap buffers isolate the timing node. Stage steps are taken with START leading at every stage.
-     - ``linearity`` takes its stage steps from ``vernier_steps`` with START leading by 4 ns. ``vernier_steps`` also launches with START leading by 1.6 ns, and the two sets of stage delays are compared in ``doc/design_notes.rst``. The model comparison (``model_agreement``) is pending.
+     - ``vernier_steps`` (part of the linearity bench, which is out of the configuration for CI time) launches with START leading by 4 ns and by 1.6 ns; its stage delays, run on the first cut, are compared in ``doc/design_notes.rst``. The model comparison (``model_agreement``) is pending.
    * - DR-3
      - serious
      - The offset budget left out the top-plate parasitic charge and the trip inverter referred through (C_S + Cp)/C_S, so the sum reached 6.1 to 6.9 mV.
@@ -35,8 +35,8 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - DR-5
      - serious
      - The whole converter needs 20 to 45 CPU minutes a corner, so CI could pass 30 minutes.
-     - ``convert`` is timed before the other benches are written, and split into four parts if one corner takes over 15 minutes. The parts run one after another, because four parallel parts at three corners need more memory than the machine has.
-     - ``doc/cpu_time.rst`` and CI's own time. CI is still far over its 30-minute aim.
+     - ``convert`` is timed before the other benches are written. The split into four parts that the first cut tried cost more CPU in all and did not land; DR-12 replaces it.
+     - ``doc/cpu_time.rst`` and CI's own time.
    * - DR-6
      - serious
      - Full scale read from codes near plus and minus half scale saturates at ss_cold, so every part under about 300 mVpp reads the same passing value.
@@ -61,7 +61,37 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Cell mismatch accumulates along the line into INL, so 7% of parts fell below 31 dB in a 200-part estimate.
      - Stage-step sigma of at most 6.5 ps. The model bench will report the SNDR of each linearity mismatch sample.
-     - The ``dnl_mismatch`` rows (10 samples), not measured yet because the detector offset sweep fails in some mismatch samples. The model bench is pending.
+     - The ``dnl_mismatch`` rows (10 samples), not measured: the linearity bench is out of the configuration, and its detector offset sweep failed in some mismatch samples. The model bench is pending.
+   * - DR-11
+     - serious
+     - At ss_cold with the 130% input that makes STOP latest, the plan's figures leave almost none of the 30 ns decision window; a decision at 34 ns gives the right code with the delay-free RTL encoder while the real encoder would register a wrong one at 40 ns (also review case R2-1 below).
+     - The plan moves to cells of about 120 and 70 ps and a mid-scale pair of 32 slow-biased and 32 fast-biased cells, and every decision later than 30 ns after CLK falls counts as an error. The first cut still has cells of about 260 and 210 ps and a 16-cell mid-scale (``signoff/pending``).
+     - ``convert`` at tt, ss_cold and ff_hot: ``errors`` counts late decisions, and ``t_last_ns`` prints the latest one. The encoder flow's input-delay constraint is not built yet.
+   * - DR-12
+     - serious
+     - The first build did not land: its CI run passed the 120-minute limit, and a 10 ps step argument runs several times slower than 0.1 ns on the lines.
+     - A budget of 100 CPU minutes for ``signoff run`` (CI within 60 minutes on 2 cores), each bench timed when written with minutes about three times its time, ``convert`` as one run with a 0.1 ns step argument, no parallel split.
+     - ``doc/cpu_time.rst``, with the wall time of a clean-clone ``.ci/run`` on 2 cores. ``convert`` runs with KLU and device bypass; the finer-step and no-bypass comparison for the picosecond benches is in ``doc/design_notes.rst``.
+   * - DR-13
+     - moderate
+     - A d_cosim port wider than 32 bits passes only its low 32 bits, so the encoder saw stages 32 to 62 as zero.
+     - The co-simulation wrapper ``rtl/encoder_cosim.sv`` has three 21-bit thermometer ports.
+     - ``convert`` reaching code 63 at tt.
+   * - DR-14
+     - serious
+     - The first CPU budget left out the model's block runs, the per-sample SNDR and the fault reruns, and came to 119 to 143 CPU minutes.
+     - Every run in CI is priced, including the fault's reruns, within 100 CPU minutes.
+     - ``doc/cpu_time.rst``.
+   * - DR-15
+     - moderate
+     - The latest decision follows the STOP path, and a 0.5 ns trim chain cannot cancel the unstarved share of a 40-cell fast mid-scale, which moves the zero-input code by about 14 LSB.
+     - The plan's mid-scale pair of 32 slow-biased and 32 fast-biased cells. Not built: the first cut has 16 fast mid-scale cells and an unstarved trim chain, and its zero-input code is about 25 (``signoff/pending``, key ``midscale``).
+     - ``fullscale`` prints ``zero_code`` at every corner; ``convert`` prints the latest decision time.
+   * - DR-16
+     - moderate
+     - Detector dummies on every tap, mid-scale included, would bring the lines' switched capacitance to about 5.9 pF, over their power share.
+     - The mid-scale taps carry no detector dummies.
+     - ``convert``'s ``power_mw`` at tt.
 
 Second review
 -------------

@@ -54,7 +54,7 @@ make typ     # the whole converter at tt, 27 C, 1.8 V: prints the 16 ramp codes
 make test    # builds from source, runs the Tcl tests and signoff run, prints signoff/pending
 ```
 
-`make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches.
+`make corners` repeats the ramp at every corner and runs the mismatch samples of the offset bench.
 
 A whole-converter run of ngspice holds about 2.5 GB, and `make test` takes hours on an 8-core, 24 GB machine, far over the 30 minutes that CI aims at (`doc/cpu_time.rst`).
 
