@@ -4,10 +4,7 @@ lanetimeadc full scale
 .include build/bench/idle_nodesets.inc
 
 .param vcm=0.5 rsource=1k
-.param dneg=-0.1 dzero=0 dpos=0.1 dtop=0.2
-
-* KLU with device bypass, as in convert
-.options klu bypass=1
+.param dneg=-0.1 dpos=0.1 dtop=0.2
 
 * supply and tuning
 vdd vdd 0 {vdd}
@@ -20,12 +17,12 @@ rtunef tune_f_src tune_f 10k
 vclk clk_src 0 pulse({vdd} 0 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* samples at -100 (a lead-in conversion that is not read), -100, 0, +100 and
-* +200 mV: the first conversion after the operating point reads short
-vinp inp_src 0 pwl(0 {vcm+dneg/2} 79n {vcm+dneg/2} 80n {vcm+dzero/2} 119n {vcm+dzero/2} 120n
-+ {vcm+dpos/2} 159n {vcm+dpos/2} 160n {vcm+dtop/2} 199n {vcm+dtop/2})
-vinn inn_src 0 pwl(0 {vcm-dneg/2} 79n {vcm-dneg/2} 80n {vcm-dzero/2} 119n {vcm-dzero/2} 120n
-+ {vcm-dpos/2} 159n {vcm-dpos/2} 160n {vcm-dtop/2} 199n {vcm-dtop/2})
+* samples at -100 (a lead-in conversion that is not read, because the first
+* conversion after the operating point reads short), -100, +100 and +200 mV
+vinp inp_src 0 pwl(0 {vcm+dneg/2} 79n {vcm+dneg/2} 80n {vcm+dpos/2} 119n {vcm+dpos/2} 120n
++ {vcm+dtop/2} 159n {vcm+dtop/2})
+vinn inn_src 0 pwl(0 {vcm-dneg/2} 79n {vcm-dneg/2} 80n {vcm-dpos/2} 119n {vcm-dpos/2} 120n
++ {vcm-dtop/2} 159n {vcm-dtop/2})
 rinp inp_src inp {rsource}
 rinn inn_src inn {rsource}
 
@@ -100,26 +97,27 @@ xload62 t62 0 0 vdd vdd nc62 sky130_fd_sc_hd__inv_1
 
 .save v(clk) v(xadc.start) v(xadc.stop) v(xadc.xvernier.ts0) v(xadc.xvernier.ts62)
 .save v(xadc.xvernier.tf0) v(xadc.xvernier.tf62)
-.tran 20p 240n
+* Without device bypass: bypass cut the step by a third at ff_hot. The 50 ps
+* step argument reads full scale 1.8% below a 10 ps one at tt.
+.tran 50p 180n
 
 * edge spacing at the VTC outputs, each searched from its own sampling edge
-* (60, 100 and 140 ns), so that no settling edge after the operating point counts
+* (60 and 100 ns), so that no settling edge after the operating point counts
 .meas tran dt_neg_s trig v(xadc.start) val={vdd/2} td=60n rise=1 targ v(xadc.stop) val={vdd/2} td=60n rise=1
-.meas tran dt_zero_s trig v(xadc.start) val={vdd/2} td=100n rise=1 targ v(xadc.stop) val={vdd/2} td=100n rise=1
-.meas tran dt_pos_s trig v(xadc.start) val={vdd/2} td=140n rise=1 targ v(xadc.stop) val={vdd/2} td=140n rise=1
+.meas tran dt_pos_s trig v(xadc.start) val={vdd/2} td=100n rise=1 targ v(xadc.stop) val={vdd/2} td=100n rise=1
 .meas tran dt_neg param='dt_neg_s*1e12'
-.meas tran dt_zero param='dt_zero_s*1e12'
 .meas tran dt_pos param='dt_pos_s*1e12'
 
-* lead at tap 0 with zero input
-.meas tran lead0_zero_s trig v(xadc.xvernier.ts0) val={vdd/2} td=100n rise=1 targ v(xadc.xvernier.tf0) val={vdd/2} td=100n rise=1
-.meas tran lead0_zero param='lead0_zero_s*1e12'
+* lead at tap 0 with zero input: the tap-0 lead at +100 mV less the VTC's
+* edge spacing there, since the mid-scale delay adds to the spacing unchanged
+.meas tran lead0_pos_s trig v(xadc.xvernier.ts0) val={vdd/2} td=100n rise=1 targ v(xadc.xvernier.tf0) val={vdd/2} td=100n rise=1
+.meas tran lead0_zero param='(lead0_pos_s - dt_pos_s)*1e12'
 
-* tap arrivals at +200 mV (sampled at 180 ns), where START leads at every stage
-.meas tran ts_0_s trig v(clk) val={vdd/2} td=170n fall=1 targ v(xadc.xvernier.ts0) val={vdd/2} td=180n rise=1
-.meas tran ts_62_s trig v(clk) val={vdd/2} td=170n fall=1 targ v(xadc.xvernier.ts62) val={vdd/2} td=180n rise=1
-.meas tran tf_0_s trig v(clk) val={vdd/2} td=170n fall=1 targ v(xadc.xvernier.tf0) val={vdd/2} td=180n rise=1
-.meas tran tf_62_s trig v(clk) val={vdd/2} td=170n fall=1 targ v(xadc.xvernier.tf62) val={vdd/2} td=180n rise=1
+* tap arrivals at +200 mV (sampled at 140 ns), where START leads at every stage
+.meas tran ts_0_s trig v(clk) val={vdd/2} td=130n fall=1 targ v(xadc.xvernier.ts0) val={vdd/2} td=140n rise=1
+.meas tran ts_62_s trig v(clk) val={vdd/2} td=130n fall=1 targ v(xadc.xvernier.ts62) val={vdd/2} td=140n rise=1
+.meas tran tf_0_s trig v(clk) val={vdd/2} td=130n fall=1 targ v(xadc.xvernier.tf0) val={vdd/2} td=140n rise=1
+.meas tran tf_62_s trig v(clk) val={vdd/2} td=130n fall=1 targ v(xadc.xvernier.tf62) val={vdd/2} td=140n rise=1
 .meas tran ts_0 param='ts_0_s*1e12'
 .meas tran ts_62 param='ts_62_s*1e12'
 .meas tran tf_0 param='tf_0_s*1e12'

@@ -25,12 +25,12 @@ Times at tt, measured on the current sources on the 8-core machine while one to 
      - 3 (tt, ss_cold, ff_hot)
      - 55 min
      - 55
-   * - fullscale (4 conversions, 180 ns, 20 ps step argument, KLU with device bypass)
-     - ``signoff sim signoff/lanetimeadc.toml fullscale --corner tt``
-     - 5.9 min
+   * - fullscale (4 conversions, 180 ns, 50 ps step argument, default solver without bypass)
+     - ``signoff sim signoff/lanetimeadc.toml fullscale --corner tt,ff_hot``, the two corners at once
+     - 8.5 min (8.4 min at ff_hot)
      - 3
-     - 18 min
-     - 20
+     - 26 min
+     - 26
    * - vtc
      - ``signoff sim signoff/lanetimeadc.toml vtc --corner tt``
      - 0.7 min
@@ -53,7 +53,7 @@ Times at tt, measured on the current sources on the 8-core machine while one to 
      -
      -
      - 
-     - about 78 min
+     - about 85 min
      -
 
 The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the table below.
@@ -95,9 +95,18 @@ Earlier timings
    * - the same with KLU alone, or KLU with the trapezoidal method
      - same conditions
      - fails at the first time point
-   * - fullscale, 20 ps step argument, default solver without bypass
+   * - fullscale, 180 ns, 20 ps step argument, KLU with device bypass
+     - ``signoff sim`` at tt
+     - 5.9 min
+   * - fullscale, 180 ns, 10 ps step argument, default solver without bypass
+     - copy of a run folder at tt
+     - 21.2 min
+   * - fullscale, 180 ns, 20 ps step argument, default solver without bypass
      - copy of a run folder at tt
      - 13.9 min
+   * - fullscale with a lead-in conversion, 240 ns, 20 ps step argument, default solver without bypass
+     - copy of a run folder at ff_hot
+     - 15.3 min
    * - fullscale, 50 ps step argument, default solver without bypass
      - copy of a run folder at tt
      - 9.9 min

@@ -40,37 +40,57 @@ Encoder and benches
 
 **Whole-converter run over its CPU allowance.** One 17-conversion run of the whole converter with a 20 ps step argument took 16.4 CPU minutes at tt, over the 15 minutes allowed for one corner. A first answer split ``convert`` into four parts of four samples, each with its own lead-in conversion. The parts cost more CPU in all, and run together at three corners they needed about 38 GB on a 24 GB machine, so the kernel killed ngspice runs; run one after another they took about three hours a corner beside other runs, and the CI run of that cut passed its time limit and did not land. ``convert`` is now one run again, with the 0.1 ns step argument of the plan and ngspice's KLU solver with device bypass (``.options klu bypass=1`` in the deck). A five-conversion copy took more than 13 minutes with the default solver and 6.3 minutes with KLU and bypass. KLU alone, and KLU with the trapezoidal method, failed at the first time point, and KLU alone fails at the operating point of ``fullscale``; with bypass both converge. The 17-conversion run now takes 18.4 CPU minutes at tt, still over the 7 minutes aimed at; ``doc/cpu_time.rst`` shows where the time goes (device evaluation, about 5 Newton iterations a time point).
 
-**Device bypass moves the picosecond figures.** Bypass skips a device's evaluation while its terminal voltages barely move, and that shifts the cell delays. ``fullscale`` at tt (copies of one run folder, schematic) read:
+**Device bypass moves the picosecond figures.** Bypass skips a device's evaluation while its terminal voltages barely move, and that shifts the cell delays. ``fullscale`` read (copies of one signoff run folder, schematic; the tt rows on a deck of four conversions, the ff_hot rows on a deck with a fifth, lead-in conversion):
 
 .. list-table::
    :header-rows: 1
 
-   * - Settings
+   * - Corner and settings
      - Slow cell (ps)
      - Fast cell (ps)
      - Step (ps)
      - Gain (ps/mV)
-     - Full scale (mVpp)
-   * - 20 ps step argument, no bypass
+     - Full scale, normalized (mVpp)
+   * - tt, 10 ps step argument, no bypass
+     - 260.86
+     - 210.92
+     - 49.94
+     - 10.35
+     - 308.9
+   * - tt, 20 ps step argument, no bypass
      - 260.55
      - 210.80
      - 49.74
      - 10.35
      - 307.6
-   * - 50 ps step argument, no bypass
+   * - tt, 50 ps step argument, no bypass
      - 258.66
      - 209.56
      - 49.11
      - 10.37
      - 303.2
-   * - 20 ps step argument, KLU with bypass (the bench)
+   * - tt, 20 ps step argument, KLU with bypass
      - 255.19
      - 207.13
      - 48.05
      - 10.28
      - 299.0
+   * - ff_hot, 20 ps step argument, no bypass
+     - 148.43
+     - 127.58
+     - 20.85
+     - 5.17
+     - 234.6
+   * - ff_hot, 20 ps step argument, KLU with bypass
+     - 131.28
+     - 117.62
+     - 13.66
+     - 3.91
+     - 203.3
 
-The step is the difference of two delays five times its size, so a 1% error in each cell delay becomes about 3.5% in the step. The bench keeps bypass to stay inside the CI budget; its full scale reads about 2.8% below the run without bypass at tt. The 10 ps run without bypass is recorded below once it has finished. The codes of ``convert`` moved by at most one against the earlier 20 ps runs without bypass (0 0 0 0 4 10 16 22 29 35 40 46 52 58 63 63 against 0 0 0 0 5 10 16 22 28 34 39 45 51 57 62 63).
+The step is the difference of two delays five times its size, so a 1% error in each cell delay becomes about 5% in the step. At ff_hot bypass cut the step by a third, so ``fullscale`` runs without bypass, with a 50 ps step argument that reads 1.8% below the 10 ps run at tt. ``convert`` keeps bypass, because without it one corner would take well over half the CI budget. Its verdicts hold margin against that error at tt and ff_hot: at tt the codes sit within one code of the earlier runs without bypass and with a 20 ps step argument (0 0 0 0 4 10 16 22 29 35 40 46 52 58 63 63 against 0 0 0 0 5 10 16 22 28 34 39 45 51 57 62 63, both with no error), and the latest decision comes 6.8 ns inside the 30 ns limit. At ff_hot the normalized full scale without bypass (234.6 mVpp, 258 mVpp at 1.98 V) is still inside the ramp's 416 mVpp, so codes 0 and 63 are reached either way. The ramp codes of ``convert`` away from tt are therefore not used as figures.
+
+**Settling edges counted as conversions.** The first ``fullscale`` run at ff_hot with bypass read a gain of 0.004 ps/mV, because START and STOP crossed mid-supply in the first picoseconds after the operating point and the measures counted that as the first conversion's edges. Each measure now searches from its own sampling edge (``td``), and a lead-in conversion that is not read comes first, because the first conversion after the operating point reads short.
 
 **Operating point of the whole converter.** The direct operating point of the whole converter did not converge, and ngspice fell back to gmin stepping, source stepping and finally a transient operating point. Without the encoder's XSPICE devices that alone took 577 s of CPU at tt, about half of what a ``convert`` part was thought to cost. Each block converged on its own, and the failure came only with the VTC driving the lines, where the chains of 79 high-gain stages flipped from one Newton iterate to the next. The whole-converter benches now include ``.nodeset`` lines for the idle state (START and STOP low, every cell output and tap low, every starved node and tap-buffer input high, every detector precharged with Q low), written by ``scripts/idle_nodesets.tcl`` from ``spice/vernier.spice`` into ``build/bench/idle_nodesets.inc``. The direct solution then converges (106 s for the same deck). With the encoder's XSPICE devices the operating point takes two analog passes, about 4 minutes of CPU while other runs shared the machine; with KLU and bypass it now takes about 9 s.
 
@@ -112,6 +132,6 @@ Open
 
 **Offset margin.** The offset sigma is 5.97 mV against 6 mV over 20 samples on the schematic. The LVT PMOS of the trip inverter contributes most of it (about 8.4 ps of zero-input edge spacing per mV of its threshold). Extraction will add top-plate capacitance, so the row is likely to miss once the VTC core is drawn unless the trip stage changes.
 
-**Slow decisions near a detector's threshold.** In the first ``convert`` run that timed every decision (tt), the detector at the code boundary of sample 5 (detector 10) decided 28.3 ns after the sampling edge, about 17 ns after its clock, while every other detector decided within 23.5 ns. Inside 30 ns this is no error, but it leaves 1.7 ns of margin at tt. At ss_cold the first part of the ramp (samples 0 to 3, from a clean-clone run of ``.ci/run``) already had decisions up to 39.9 ns after the sampling edge, and two detectors that did not decide within the cycle, while at ff_hot every decision of those samples came within 13 ns. The StrongARM's regeneration from a near-zero input must be made faster, or the detector given a defined decision within its clock phase.
+**Slow decisions near a detector's threshold.** In the first ``convert`` run that timed every decision (tt), the detector at the code boundary of sample 5 (detector 10) decided 28.3 ns after the sampling edge, about 17 ns after its clock, while every other detector decided within 23.5 ns. Inside 30 ns this is no error, but it leaves 1.7 ns of margin at tt. The current ``convert`` run (KLU with bypass, 0.1 ns step argument) has its latest decision at 23.2 ns at tt, because no sample now lands as close to a threshold. At ss_cold 400 of the 1008 decisions of the ramp come later than 30 ns, the latest at 39.97 ns, while at ff_hot every decision comes within 13.7 ns (``signoff run``). The StrongARM's regeneration from a near-zero input must be made faster, or the detector given a defined decision within its clock phase.
 
 **Detector latches at the operating point.** In a deck without the idle nodesets (``vernier_steps``), every detector's set-reset latch sits at its metastable point at ``.op`` (Q = QB = 0.79 V), and the 63 latches then draw about 1.1 mA until the first clock. Power is therefore taken from the transient, over settled conversions, never from the operating point.

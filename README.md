@@ -14,34 +14,35 @@ bias_core (beta multiplier, start-up) --> VTC discharge sources, line_bias (slow
 
 ## Results
 
-The figures below come from `signoff run signoff/lanetimeadc.toml` with every block simulated from its schematic (no block is drawn yet, so nothing is extracted, and the model is not built yet). The tt ramp and its decision times come from `signoff sim signoff/lanetimeadc.toml convert --corner tt` on the current sources; the other figures come from the last complete `signoff run`, made on the first cut before the changes listed in `doc/design_notes.rst` under Encoder and benches. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). A row that is not met stands in `signoff/pending` with its reason, and that run ended in `SIGNOFF OPEN`, so the design is not signed off.
+Every figure below comes from ngspice on the schematics of the blocks (no block is drawn yet, so nothing is extracted, and the model is not built yet). The runs are `signoff run signoff/lanetimeadc.toml` and `signoff sim signoff/lanetimeadc.toml BENCH --corner CORNER` on the current sources. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). A row that is not met stands in `signoff/pending` with its reason. `signoff run` ends in `SIGNOFF OPEN`, so the design is not signed off.
 
-Ramp codes of the whole converter at tt (bench `convert`, schematic), 16 samples from -208 mV to +208 mV:
+Ramp codes of the whole converter at tt (`convert`, schematic), 16 samples from -208 mV to +208 mV differential:
 
 ```
-0 0 0 0 5 10 16 22 28 34 39 45 51 57 62 63
+0 0 0 0 4 10 16 22 29 35 40 46 52 58 63 63
 ```
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench | Source |
+| Figure | Limit | tt | ss_cold | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|
-| Ramp errors (reversals, a missing 0 or 63, and decisions later than 30 ns) | 0 | 0 | 1 (top codes 51, 53; decisions not yet timed) | 0 (decisions not yet timed) | convert | schematic |
-| Supply power at 25 MS/s | 1.2 mW at tt | 0.886 mW | 0.672 mW | 1.32 mW | convert | schematic |
-| Latest detector decision after its sampling edge, all 16 samples | 30 ns | 28.3 ns (detector 10 at its threshold in sample 5) | | | convert | schematic |
-| VTC deviation from its best-fit line | 1% of range | 0.16% | 0.010% | 0.70% | vtc | schematic (the limit applies to the extracted layout) |
-| VTC gain | | 10.29 ps/mV | 18.98 ps/mV | 5.12 ps/mV | vtc | schematic |
-| Zero-input ramp time | | 5.58 ns | 10.18 ns | 3.02 ns | vtc | schematic |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 307.6 mVpp | not measured | 232.9 mVpp | fullscale | schematic |
-| Zero-input code (32 ideal) | | 24.5 | not measured | 20.4 | fullscale | schematic |
-| Input-referred offset sigma, 20 samples | 6 mV at tt | 5.97 mV | | | offset | schematic (the limit applies to the extracted layout) |
-| Largest DNL | 0.8 LSB | 0.014 LSB | 0.014 LSB | 0.032 LSB | linearity | schematic blocks |
-| Missing codes | 0 | 0 | 0 | 0 | linearity | schematic blocks |
-| Largest DNL, 10 mismatch samples | 0.8 LSB | not measured (samples 2 and 3 void and sample 1 at 0.75 LSB in the clean-clone run of `.ci/run` on the current sources) | | | linearity | schematic blocks |
-| Bias error 2 us after VDD crosses 1.62 V | 1% | 0.001% | 0.001% | 0.001% | startup | schematic |
+| Ramp errors (reversals, a missing 0 or 63, and detector decisions later than 30 ns after CLK falls) | 0 | 0 | 401 (top codes 51, 53; 400 late decisions) | 0 | convert, `signoff run` | schematic |
+| Latest detector decision after the sampling edge | 30 ns | 23.2 ns | 39.97 ns | 13.7 ns | convert, `signoff run` | schematic |
+| Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW | 0.673 mW | 1.369 mW | convert, `signoff run` | schematic |
+| VTC deviation from its best-fit line | 1% of range | 0.16% | 0.010% | 0.70% | vtc, `signoff run` | schematic; the limit applies to the extracted VTC core, which is not drawn yet |
+| VTC gain | | 10.29 ps/mV | 18.98 ps/mV | 5.12 ps/mV | vtc, `signoff run` | schematic |
+| Ramp time at zero input | | 5.58 ns | 10.18 ns | 3.02 ns | vtc, `signoff run` | schematic |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 303.4 mVpp | no value (tap 62 not reached within the conversion) | 228.7 mVpp | fullscale, `signoff sim ... --corner tt,ff_hot` | schematic |
+| Slow and fast cell delays | | 258.6 and 209.6 ps | | 149.2 and 128.8 ps | fullscale, same run | schematic |
+| Zero-input code (32 ideal) | | 24.6 | | 21.8 | fullscale, same run | schematic |
+| Input-referred offset sigma, 20 samples | 6 mV at tt | 5.97 mV | | | offset, `signoff run` | schematic; the limit applies to the extracted VTC core |
+| Bias error 2 us after VDD crosses 1.62 V | 1% | 0.001% | 0.001% | 0.001% | startup, `signoff run` | schematic |
+| DNL and missing codes | 0.8 LSB, 0 | not in CI | | | linearity | |
 | SNDR, 5.902 MHz at -1 dBFS | 31 dB | not built | | | model | model |
 | Model full scale against the transistors | 3% | not built | | | model | model |
 | Encoder testbench, reset test, slack and routing | | not built | | | encoder_sim, encoder_flow | |
 
-The linearity bench combines block runs (the VTC curve, the stage delays of both lines with START leading, and the detector offsets), so its DNL is that of the schematic blocks and not of a whole-converter run. At ss_cold the ramp misses code 63 because the Vernier step does not track the VTC gain across corners. A detector whose input lies near its threshold takes up to 17 ns to decide, which leaves 1.7 ns of the 30 ns decision window at tt. The zero-input code sits about 7 LSB below mid-scale at tt, because the unstarved trim chain is slower than the share of the mid-scale delay that it should cancel.
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. Bypass moves the cell delays (`doc/design_notes.rst`): at tt the ramp codes sit within one code of a run without bypass, and the latest decision keeps 6.8 ns of margin, but away from tt the codes are not used as figures. `fullscale` runs without bypass, with a 50 ps step argument that reads its full scale 1.8% below a 10 ps run at tt. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
+
+At ss_cold the ramp misses code 63 and many decisions come after 30 ns, because the Vernier step does not track the VTC gain across corners and the cells are about twice the planned 120 and 70 ps. The zero-input code sits about 7 LSB below mid-scale, because the first cut has 16 fast mid-scale cells and an unstarved trim chain instead of the planned pair of 32 slow-biased and 32 fast-biased cells.
 
 ## Getting started
 
@@ -56,7 +57,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset bench.
 
-A whole-converter run of ngspice holds about 2.5 GB, and `make test` takes hours on an 8-core, 24 GB machine, far over the 30 minutes that CI aims at (`doc/cpu_time.rst`).
+A whole-converter run of ngspice holds about 2.5 GB. `doc/cpu_time.rst` gives the CPU time of every bench and the wall time of `make test` on 2 cores.
 
 ## Documents
 
