@@ -56,7 +56,7 @@ Times at tt, measured on the current sources on the 8-core machine while one to 
      - about 85 min
      -
 
-The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the table below.
+The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the table below. In that run each ``convert`` corner took 14 to 16 minutes of wall time with one other run beside it, less than the 18.4 minutes measured beside three.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +64,7 @@ The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the t
    * - Run
      - Wall time
    * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
-     - not yet timed on the current sources
+     - 42 min 39 s (80.5 CPU minutes in all, of which ``signoff run``'s spec group took 2551 s); 172 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``
 
 Where the convert time goes
 ---------------------------

@@ -30,7 +30,7 @@ Ramp codes of the whole converter at tt (`convert`, schematic), 16 samples from 
 | VTC deviation from its best-fit line | 1% of range | 0.16% | 0.010% | 0.70% | vtc, `signoff run` | schematic; the limit applies to the extracted VTC core, which is not drawn yet |
 | VTC gain | | 10.29 ps/mV | 18.98 ps/mV | 5.12 ps/mV | vtc, `signoff run` | schematic |
 | Ramp time at zero input | | 5.58 ns | 10.18 ns | 3.02 ns | vtc, `signoff run` | schematic |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 303.4 mVpp | no value (tap 62 not reached within the conversion) | 228.7 mVpp | fullscale, `signoff sim ... --corner tt,ff_hot` | schematic |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 303.4 mVpp | no value (a conversion outlasts its cycle, so the tap-62 edge belongs to the conversion before) | 228.7 mVpp | fullscale, `signoff run` | schematic |
 | Slow and fast cell delays | | 258.6 and 209.6 ps | | 149.2 and 128.8 ps | fullscale, same run | schematic |
 | Zero-input code (32 ideal) | | 24.6 | | 21.8 | fullscale, same run | schematic |
 | Input-referred offset sigma, 20 samples | 6 mV at tt | 5.97 mV | | | offset, `signoff run` | schematic; the limit applies to the extracted VTC core |
@@ -42,7 +42,7 @@ Ramp codes of the whole converter at tt (`convert`, schematic), 16 samples from 
 
 `convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. Bypass moves the cell delays (`doc/design_notes.rst`): at tt the ramp codes sit within one code of a run without bypass, and the latest decision keeps 6.8 ns of margin, but away from tt the codes are not used as figures. `fullscale` runs without bypass, with a 50 ps step argument that reads its full scale 1.8% below a 10 ps run at tt. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
 
-At ss_cold the ramp misses code 63 and many decisions come after 30 ns, because the Vernier step does not track the VTC gain across corners and the cells are about twice the planned 120 and 70 ps. The zero-input code sits about 7 LSB below mid-scale, because the first cut has 16 fast mid-scale cells and an unstarved trim chain instead of the planned pair of 32 slow-biased and 32 fast-biased cells.
+At ss_cold the ramp misses code 63 and many decisions come after 30 ns, because the Vernier step does not track the VTC gain across corners and the cells are about twice as slow as the 120 and 70 ps they need. The zero-input code sits about 7 LSB below mid-scale, because the first cut has 16 fast mid-scale cells and an unstarved trim chain instead of a pair of 32 slow-biased and 32 fast-biased cells, whose difference would be 32 steps by construction.
 
 ## Getting started
 
@@ -57,7 +57,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset bench.
 
-A whole-converter run of ngspice holds about 2.5 GB. `doc/cpu_time.rst` gives the CPU time of every bench and the wall time of `make test` on 2 cores.
+A whole-converter run of ngspice holds about 2.5 GB. On 2 cores (`taskset -c 0,1`) a whole `.ci/run` on a clean clone took 43 minutes, and `doc/cpu_time.rst` gives the CPU time of every bench.
 
 ## Documents
 
