@@ -16,7 +16,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The detectors loaded the lines unequally (a fast tap drove a clock pin, a slow tap one data gate, and a detector input sat on a slow starved node). A one-line delay counts about five times in full scale, so 15 ps of difference at ss_cold gave 273 mVpp normalized.
      - Every delay cell drives an identical tap buffer, every tap carries the same load, and no detector touches a starved node. Slow, fast and mid-scale cells are one cell with different bias.
-     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner.
+     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner (258.6 and 209.6 ps at tt, 149.2 and 128.8 ps at ff_hot; at ss_cold the run is refused because a conversion outlasts its cycle).
    * - DR-2
      - serious
      - Block runs that launched START and STOP together measured stages past mid-scale with their detector already fired, so the model's full scale came out about 40% high.
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - With 250 and 200 ps cells the last detector decided 34 to 39 ns after the sample at ss_cold, so code 63 could be lost at the encoder's capture.
      - Cells of about 150 and 100 ps, a mid-scale of 16 fast cells, and a last decision within 30 ns at ss_cold.
-     - ``convert`` times every detector's decision in every sample and counts each one later than 30 ns as an error (review case R2-1), and the ``convert_corners`` row needs code 63 at ss_cold. It is not closed yet: at ss_cold the top samples read 51 and 53, because the Vernier step does not track the VTC gain there, and at tt a detector near its threshold already decided 28.3 ns after the sample (``signoff/pending``).
+     - ``convert`` times every detector's decision in every sample and counts each one later than 30 ns as an error (review case R2-1), and the ``convert_corners`` row needs code 63 at ss_cold. It is not closed yet: at ss_cold the top samples read 51 and 53 and 400 decisions come later than 30 ns (latest 39.97 ns), because the cells are still about 260 and 210 ps and the Vernier step does not track the VTC gain there (``signoff/pending``). At tt the latest decision is 23.2 ns, at ff_hot 13.7 ns.
    * - DR-5
      - serious
      - The whole converter needs 20 to 45 CPU minutes a corner, so CI could pass 30 minutes.
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - The unstarved share of the mid-scale delay does not track the bias, so the zero-input code drifted by 1 to 10 LSB across corners.
      - A matched chain of the same unstarved stages in the START path cancels that share.
-     - ``fullscale`` prints ``zero_code`` at every corner. It is not closed yet: the zero-input code is 24.5 at tt, because each trim-chain stage is slower than the unstarved share it cancels (``signoff/pending``). The model's lowest and highest tone codes are pending.
+     - ``fullscale`` prints ``zero_code`` at every corner. It is not closed yet: the zero-input code is 24.6 at tt and 21.8 at ff_hot, because each trim-chain stage is slower than the unstarved share it cancels (``signoff/pending``). The model's lowest and highest tone codes are pending.
    * - DR-9
      - moderate
      - The MIM model moves the edge term as well as the area term, so different capacitor shapes do not hold their ratio.
