@@ -65,6 +65,8 @@ The whole ``.ci/run`` on a clean clone with ``taskset -c 0,1`` is timed in the t
      - Wall time
    * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
      - 42 min 39 s (80.5 CPU minutes in all, of which ``signoff run``'s spec group took 2551 s); 172 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``
+   * - the same command, repeated on the final sources (documents changed only)
+     - 54 min 58 s (105 CPU minutes in all); the same results. Every ngspice run took about 1.4 times as long as in the first run (``convert`` 20 to 23 minutes a corner, ``fullscale`` 14 minutes), with nothing else of this project running, so the machine's speed varies by that much and the margin to 60 minutes is small
 
 Where the convert time goes
 ---------------------------

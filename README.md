@@ -57,7 +57,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset bench.
 
-A whole-converter run of ngspice holds about 2.5 GB. On 2 cores (`taskset -c 0,1`) a whole `.ci/run` on a clean clone took 43 minutes, and `doc/cpu_time.rst` gives the CPU time of every bench.
+A whole-converter run of ngspice holds about 2.5 GB. On 2 cores (`taskset -c 0,1`) a whole `.ci/run` on a clean clone took 43 and 55 minutes in two runs, and `doc/cpu_time.rst` gives the CPU time of every bench.
 
 ## Documents
 
