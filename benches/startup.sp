@@ -16,14 +16,15 @@ rinp inp_src inp {rsource}
 rinn inn_src inn {rsource}
 xvtc vdd 0 inp inn clk vbn vcn start stop vtc
 * both line biases and the first cells of both paths, as in the converter
-xline_slow vdd 0 vbn tune_s vbn_slow vbp_slow line_bias
-xline_fast vdd 0 vbn tune_f vbn_fast vbp_fast line_bias
+xline_slow vdd 0 vbn tune_s vbn_slow line_bias
+xline_fast vdd 0 vbn tune_f vbn_fast line_bias
 vtunes tune_s_src 0 {tune_s}
 vtunef tune_f_src 0 {tune_f}
 rtunes tune_s_src tune_s 10k
 rtunef tune_f_src tune_f 10k
-xfirstp vdd 0 start trim0 trimtap0 vdd 0 delay_cell
-xfirstn vdd 0 stop mid0 midtap0 vbn_fast vbp_fast delay_cell
+* the line reset holds the cells precharged while CLK is high
+xfirstp vdd 0 start lead0 leadtap0 vbn_fast 0 delay_cell
+xfirstn vdd 0 stop mid0 midtap0 vbn_fast 0 delay_cell_mid
 
 * unit mirror read through an ammeter
 xmirror sense vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -42,11 +42,15 @@ rinn inn_src inn {rsource}
 xvtc vdd 0 inp inn clk vbn vcn start stop vtc
 
 * first cells of both paths, as in the vernier
-xline_fast vdd 0 vbn tune_f vbn_fast vbp_fast line_bias
+xline_fast vdd 0 vbn tune_f vbn_fast line_bias
 vtunef tune_f_src 0 {tune_f}
 rtunef tune_f_src tune_f 10k
-xfirstp vdd 0 start trim0 trimtap0 vdd 0 delay_cell
-xfirstn vdd 0 stop mid0 midtap0 vbn_fast vbp_fast delay_cell
+xfirstp vdd 0 start lead0 leadtap0 vbn_fast arm delay_cell
+xfirstn vdd 0 stop mid0 midtap0 vbn_fast arm delay_cell_mid
+
+* line reset phase: the cells are precharged while CLK is high, as by the line reset
+varm arm_src 0 pulse(0 {vdd} 20.5n 100p 100p 19.9n 40n)
+rarm arm_src arm 1k
 
 .control
 set num_threads=1

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -10 -60 160 {}
-L 4 60 -10 60 160 {}
-T {@symname} -40 165 0 0 0.25 0.25 {}
+L 4 -60 110 60 110 {}
+L 4 -60 -10 -60 110 {}
+L 4 60 -10 60 110 {}
+T {@symname} -40 115 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 L 4 -80 10 -60 10 {}
@@ -31,6 +31,6 @@ T {TAP} 55 24 0 1 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=VBN dir=in}
 L 4 -80 70 -60 70 {}
 T {VBN} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=VBP dir=in}
+B 5 -82.5 87.5 -77.5 92.5 {name=ARM dir=in}
 L 4 -80 90 -60 90 {}
-T {VBP} -55 84 0 0 0.15 0.15 {}
+T {ARM} -55 84 0 0 0.15 0.15 {}

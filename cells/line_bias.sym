@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -60 -10 60 -10 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -10 -60 140 {}
-L 4 60 -10 60 140 {}
-T {@symname} -40 145 0 0 0.25 0.25 {}
+L 4 -60 90 60 90 {}
+L 4 -60 -10 -60 90 {}
+L 4 60 -10 60 90 {}
+T {@symname} -40 95 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 L 4 -80 10 -60 10 {}
@@ -28,6 +28,3 @@ T {TUNE} -55 64 0 0 0.15 0.15 {}
 B 5 77.5 7.5 82.5 12.5 {name=VBN dir=out}
 L 4 60 10 80 10 {}
 T {VBN} 55 4 0 1 0.15 0.15 {}
-B 5 77.5 27.5 82.5 32.5 {name=VBP dir=out}
-L 4 60 30 80 30 {}
-T {VBP} 55 24 0 1 0.15 0.15 {}

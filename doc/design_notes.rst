@@ -123,6 +123,21 @@ Design-review finding DR-2 asks whether a stage's delay depends on which edge le
      - 126.2 / 126.2
      - 20.8 / 20.8
 
+Vernier cells, second cut
+-------------------------
+
+**Step that did not follow the VTC gain.** In the first cut the slow and fast cells were one cell at two line currents (2:3), so the step was the difference of two large delays, each carrying its own mirror error, its own charge shared from the node under the input switch and its own unstarved share. The step moved by 2.59 and 0.42 times at ss_cold and ff_hot while the VTC gain moved by 1.84 and 0.50. The cells now carry one starving current in both lines and differ only in their count of MIM units (one in a fast cell, two in a slow cell, five in a mid-scale cell). The step is then one unit of charge over the starving current, and every charge or delay that does not scale with the MIM count (the MOS share of the starved node, the charge taken by the node under the input switch, the restoring inverter) is the same in both lines and cancels. A scratch chain of seven slow and seven fast cells on one line bias, read against the first cut's VTC gain, gave a normalized full scale of 284, 324 and 312 mVpp at tt, ss_cold and ff_hot, where the first cut's cells gave 303, no value and 229 mVpp.
+
+**Reset current during the ramp.** A reset PMOS driven by IN conducts together with the input switch during the input edge, and a fast cell's starved share is shorter than that edge. The reset is now a phase of its own: ``line_reset`` pulls ARM low once CLK is high and both line ends have fired, after a hold-off of about 1 ns for the last detectors, and holds it low until CLK falls. While ARM is low every starved node is precharged and the arming switch in series with the input switch keeps the starving source from fighting the precharge. No falling edge runs down the lines any more, so the narrowest-pulse concern of the falling-edge reset no longer applies.
+
+**Current limited by the input edge.** With the input switch on top of the starving source and a single restoring inverter, the node between them sat at 0.17 V at mid-ramp in a first scratch cell, so the switch and not the starving source set the current, and fast and slow cells carried different currents. The input switch is now 4 um wide and the starving source 12 um at L = 1, so the source is in saturation before a fast cell trips. A three-inverter restoring chain was tried for sharper edges and dropped, because it added 140 ps to every cell.
+
+**Arming switch at the foot.** With the arming switch under the starving source its drop degenerated the source by a corner-dependent amount, and the normalized full scale at ss_cold read 11% above tt. The arming switch now sits above the input switch, so the starving source has its source at VSS, as its diode does in ``line_bias``.
+
+**Trim pair in weak inversion.** The first trim pair of ``line_bias`` (W = 4, L = 1) compared TUNE with VDD/2 in weak inversion, so the 90 mV by which VDD/2 moves at 1.62 V and 1.98 V swung 80% of the trim tail and moved the line current by 15%. The pair is now W = 0.5, L = 4 in strong inversion, and the diode current over the master current reads 3.09, 2.86 and 3.14 at tt, ss_cold and ff_hot. The master mirror itself was first drawn as W = 6, L = 6 for matching, and gave 21% more than the bias_core unit it copies because of the length dependence of the threshold, so it is one W = 2, L = 2 unit again.
+
+**Lines not precharged after the operating point.** With the line reset nodeset to its released state, the operating point left every starved node floating at a leakage level, and the first launch of ``vernier_steps`` read slow cells 20 ps fast. The reset holds the lines precharged whenever CLK is high, so the idle nodesets now put the reset latch in its set state.
+
 Open
 ----
 

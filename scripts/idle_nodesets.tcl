@@ -46,15 +46,19 @@ proc idle_nodesets {netlist path} {
             lappend nets [expr {[dict exists $outer $net] ? [dict get $outer $net] : "$path.$net"}]
         }
 
-        # A cell at rest has a low OUT, and a detector at rest a low Q. One
+        # A cell at rest has a low OUT, a detector at rest a low Q, and the line
+        # reset holds the lines precharged while CLK is high. One
         # nodeset a block is enough: ngspice clears a row of the matrix for
         # every nodeset at every iteration of the operating point, so each
         # extra nodeset costs time there (224 against 894 nodesets gave the
         # same operating point, see doc/design_notes.rst)
         switch -- [lindex $words end] {
-            delay_cell {
+            delay_cell - delay_cell_slow - delay_cell_mid {
                 lappend lines ".nodeset v([lindex $nets 1])=0"
                 incr cells
+            }
+            line_reset {
+                lappend lines ".nodeset v($path.$instance.reset)=1.6"
             }
             phase_det {
                 lappend lines ".nodeset v([lindex $nets 2])=0"

@@ -1,0 +1,107 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+
+C {devices/iopin.sym} -400 -300 0 0 {name=p_VDD lab=VDD}
+C {devices/iopin.sym} -400 -260 0 0 {name=p_VSS lab=VSS}
+C {devices/ipin.sym} -400 -220 0 0 {name=p_IN lab=IN}
+C {devices/opin.sym} -400 -180 0 0 {name=p_OUT lab=OUT}
+C {devices/opin.sym} -400 -140 0 0 {name=p_TAP lab=TAP}
+C {devices/ipin.sym} -400 -100 0 0 {name=p_VBN lab=VBN}
+C {devices/ipin.sym} -400 -60 0 0 {name=p_ARM lab=ARM}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPRE W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l1 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
+T {Precharge while ARM is low, sized to fill nine units within 3 ns} 40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 70 0 0 {name=l5 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 200 100 0 0 {name=l6 sig_type=std_logic lab=ARM}
+C {devices/lab_pin.sym} 240 130 0 0 {name=l7 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 240 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {Arming switch, wide so its drop leaves the starving source in saturation at 1.62 V} 260 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 100 0 0 {name=MIN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 70 0 0 {name=l9 sig_type=std_logic lab=armed}
+C {devices/lab_pin.sym} 420 100 0 0 {name=l10 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 460 130 0 0 {name=l11 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 460 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {Input switch, wide enough to pass the full starving current before a fast cell trips} 480 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 100 0 0 {name=MSRC W=12 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 70 0 0 {name=l13 sig_type=std_logic lab=drain}
+C {devices/lab_pin.sym} 640 100 0 0 {name=l14 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 680 130 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {Starving source, L=1 against channel-length modulation, 12 um for about 380 uA at tt} 700 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 100 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 70 0 0 {name=l17 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 880 130 0 0 {name=l18 sig_type=std_logic lab=VSS}
+T {Nine MIM units, eight steps over the fast cell} 920 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 100 0 0 {name=C2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 70 0 0 {name=l19 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 1100 130 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C3 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 270 0 0 {name=l21 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 0 330 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l23 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 300 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 270 0 0 {name=l25 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 440 330 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 300 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 270 0 0 {name=l27 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 660 330 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=C7 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 270 0 0 {name=l29 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 880 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C8 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 270 0 0 {name=l31 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 1100 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 470 0 0 {name=l33 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 500 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 240 470 0 0 {name=l35 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 200 500 0 0 {name=l36 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 240 530 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 240 500 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {Restoring inverter, drives the next input switch and the tap buffer} 260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 500 0 0 {name=MRP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 460 530 0 0 {name=l39 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 420 500 0 0 {name=l40 sig_type=std_logic lab=starved}
+C {devices/lab_pin.sym} 460 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 460 500 0 0 {name=l42 sig_type=std_logic lab=VDD}
+T {Restoring inverter pull-up, 2:1 for a trip near mid-supply} 480 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 660 500 0 0 {name=MBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 680 470 0 0 {name=l43 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} 640 500 0 0 {name=l44 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 680 530 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 680 500 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {Tap buffer input, minimum load on OUT} 700 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 500 0 0 {name=MBP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 900 530 0 0 {name=l47 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} 860 500 0 0 {name=l48 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 900 470 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 900 500 0 0 {name=l50 sig_type=std_logic lab=VDD}
+T {Tap buffer input, 2:1} 920 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MTN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 470 0 0 {name=l51 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l52 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {Tap driver for one detector pin} 1140 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MTP W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l55 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l56 sig_type=std_logic lab=buffer}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l57 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l58 sig_type=std_logic lab=VDD}
+T {Tap driver, 2:1} 40 680 0 0 0.2 0.2 {}
+T {Mid-scale delay cell: nine MIM units, eight steps more than a fast cell.} -400 -60 0 0 0.25 0.25 {}
+T {The starved node is precharged only while ARM is low, so no reset current flows during a ramp.} -400 -20 0 0 0.25 0.25 {}
+T {Slow, fast and mid-scale cells share every device and differ only in their count of MIM units,} -400 20 0 0 0.25 0.25 {}
+T {so the step is one unit of charge over the starving current. Wire loads are left to the device} -400 60 0 0 0.25 0.25 {}
+T {parasitics because the cells abut in a row.} -400 100 0 0 0.25 0.25 {}
