@@ -33,6 +33,53 @@ Vernier
 
 The wider sweep did not remove the voids. In the clean-clone run of ``.ci/run``, mismatch samples 2 and 3 each had one detector (14 and 3) that never flipped. Their D pins received the first edge about 34 ps later than nominal, while the CLK pins across one sample spread by 40 ps. All 63 fixtures hang on one 1 kOhm source per pin, so the buffers see slow edges, and their threshold mismatch turns into tens of picoseconds of pin-lead spread. The sweep ends at +4 ps of source lead, short of those detectors' thresholds. The fixture inputs need sharp edges (a driver per fixture, as a delay cell drives its own tap buffer), and the sweep must extend further towards positive lead. This is open, and the mismatch rows stay in ``signoff/pending``.
 
+Phase detector
+--------------
+
+**Slow and missing decisions at a detector's threshold.** The first detector compared D with its own inverse (DB, from an inverter inside the cell), so at a tie the StrongARM compared two signals that were both moving through mid-rail, and DB turned its own leg off while the latch still had to regenerate. The design bench ``benches/detector.sp`` drives one detector through two tap buffers from its own sources, bisects the lead of D over CLK to the threshold and times the decision at 10, 1, 0.1 and 0.01 ps either side of it, each from the opposite latch state. On the first cut at tt the D-leading side took 258 ps, 757 ps, 2.65 ns and 3.66 ns, and on the other side Q never fell within the 4 ns clock phase at 1, 0.1 and 0.01 ps from the threshold.
+
+The data input now works against a reference leg (M3) whose gate sits at VDD. At half the width of the data device the threshold falls where D is partly on, and both legs keep conducting after D has risen, so the cross-coupled pair regenerates with a pull-down on each side. A first version of this with standard devices in the cross-coupled pair still took 1.67 ns at 0.01 ps at ss_cold, because both outputs hovered near 0.75 V, where the latch devices are close to their thresholds at 1.62 V and -40 C, and the split grew with a time constant of about 145 ps. The cross-coupled pair is now LVT (NMOS W=0.84 L=0.15, PMOS W=0.84 L=0.35).
+
+The set-reset latch is now a NOR latch fed through two inverters with a low trip level (NMOS W=0.84 against a PMOS of W=0.42 L=0.3). A StrongARM output asserts its latch input only once it has fallen well below mid-rail, which the two outputs do not do together (on the bench set and reset never rose above 24 mV at the same time), so the latch is never released from a state with both inputs asserted. Because neither input is asserted while both outputs sit near mid-rail, a detector still undecided when CLK falls leaves the latch in its previous, complementary state. The inverter on D is gone, and a PMOS gate load of W=1.5 on D makes both pins draw the same charge over a rising edge.
+
+The bench reads (schematic, ``signoff sim`` on a scratch configuration, decision time from CLK at VDD/2 to the later of Q and QB at VDD/2):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold, D lead at the pins (ps)
+     - Decision at 10 ps (ps)
+     - Latest decision, at 0.01 ps (ps)
+     - Set and reset together, highest (mV)
+     - D / CLK pin (fF)
+     - 63 detectors at 25 MS/s (mW)
+   * - tt
+     - -8.58
+     - 365
+     - 576
+     - 11
+     - 3.28 / 3.29
+     - 0.103
+   * - ss_cold
+     - -11.27
+     - 551
+     - 872
+     - 6
+     - 2.99 / 2.96
+     - 0.084
+   * - ff_hot
+     - -7.28
+     - 278
+     - 461
+     - 24
+     - 3.54 / 3.57
+     - 0.145
+
+Every decision at every lead was complementary, at the rails and held through the precharge. The first cut read a threshold of -28.95 ps and 0.103 mW at tt on the same bench, so power is unchanged, and the threshold of every detector moved by about +20 ps (0.4 LSB), which the offsets taken from block runs carry. Over 10 mismatch samples at tt the threshold at the pins has a sigma of 4.7 ps (-14.8 ps to +2.2 ps), and the latest decision stays within 622 ps.
+
+The bench is outside CI. To run it, add a ``[[bench]]`` with ``deck = "benches/detector.sp"`` and ``cell = ["phase_det", "sky130_fd_sc_hd__inv_1"]`` to a copy of ``signoff/lanetimeadc.toml`` kept outside the repository, and call ``signoff sim`` on that copy. One corner takes about 85 s of CPU. The sources are tanh steps rather than PWL ramps, because a PWL breakpoint at one bisection lead of one mismatch sample stopped the transient with a timestep too small.
+
 Encoder and benches
 -------------------
 
