@@ -7,12 +7,14 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/lanetimeadc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/lanetimeadc.sim.convert/spec/convert
+# A whole-converter run holds about 2.5 GB, so at most six run at once (15 GB)
+JOBS := 6
 
 ifeq ($(strip $(HOME)),)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all setup build netlist rtl nodesets typ corners test test-scripts signoff layout model encoder sweeps clean
+.PHONY: all setup build netlist rtl nodesets vernier typ corners test test-scripts signoff layout model encoder sweeps clean
 
 all: build
 
@@ -22,6 +24,10 @@ build: setup netlist rtl nodesets
 setup:
 	@command -v tclsh >/dev/null && echo 'package require tcltest' | tclsh >/dev/null 2>&1 || \
 		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib; }
+
+# Rewrite the vernier level from its generator
+vernier:
+	tclsh scripts/vernier_netlist.tcl spice/vernier.spice
 
 # Netlist leaf cells
 netlist: $(NETLISTS)
@@ -54,11 +60,16 @@ typ: build
 	signoff sim $(CONFIG) convert --corner tt
 	@grep -h "ramp codes" $(SIM)/tt/command.log
 
-# Ramp at every corner
+# Ramp at every corner, and the mismatch runs
 corners: build
 	signoff sim $(CONFIG) convert --corner tt,ss_cold,ff_hot
 	signoff sim $(CONFIG) offset --samples 20
+	signoff sim $(CONFIG) linearity --corner tt --samples 10
 	@for corner in tt ss_cold ff_hot; do echo -n "$$corner "; grep -h "ramp codes" $(SIM)/$$corner/command.log; done
+
+# Longer records
+sweeps: build
+	signoff sim $(CONFIG) offset --corner tt --samples 200 --out build/signoff/sweeps
 
 # Project tests and sign-off
 test: build test-scripts signoff
@@ -67,10 +78,10 @@ test-scripts:
 	tclsh tests/all.tcl
 
 signoff: build
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-layout model encoder sweeps:
+layout model encoder:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:

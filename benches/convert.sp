@@ -155,7 +155,7 @@ alevel [c5 c4 c3 c2 c1 c0] [b5 b4 b3 b2 b1 b0] tolevel
 * Keep ngspice's default truncation tolerance, which the encoder's XSPICE devices would otherwise lower to 1
 set xtrtol=7
 
-save b0 b1 b2 b3 b4 b5 vdd i(vdd)
+save b0 b1 b2 b3 b4 b5 vdd i(vdd) xadc.xvernier.ts62 xadc.xvernier.tf62
 let detector = 0
 while detector < 63
   save xadc.xvernier.xdet{$&detector}.outp xadc.xvernier.xdet{$&detector}.outn
@@ -184,8 +184,41 @@ meas tran supply_current avg i(vdd) from=60n to=700n
 let power_mw = -supply_current*supply*1000
 echo "power_mw = $&power_mw"
 
-* time each detector's decision after its sampling edge, named decide_<sample*100+detector>
+* narrowest pulse at the last taps, from each rising edge to the line reset
 let half = supply/2
+let narrowest_d = 1
+let narrowest_clk = 1
+let sample = 0
+while sample < 16
+  let sampled = 60n + 40n*sample
+  let next = sampled + 40n
+  let rise_d = -1
+  let fall_d = -1
+  let rise_clk = -1
+  let fall_clk = -1
+  meas tran rise_d when v(xadc.xvernier.ts62)=$&half rise=1 from=$&sampled to=$&next
+  meas tran fall_d when v(xadc.xvernier.ts62)=$&half fall=1 from=$&sampled to=$&next
+  meas tran rise_clk when v(xadc.xvernier.tf62)=$&half rise=1 from=$&sampled to=$&next
+  meas tran fall_clk when v(xadc.xvernier.tf62)=$&half fall=1 from=$&sampled to=$&next
+  if (rise_d > sampled) & (fall_d > rise_d) & (rise_clk > sampled) & (fall_clk > rise_clk)
+    if fall_d - rise_d < narrowest_d
+      let narrowest_d = fall_d - rise_d
+    end
+    if fall_clk - rise_clk < narrowest_clk
+      let narrowest_clk = fall_clk - rise_clk
+    end
+  else
+    let narrowest_d = 0
+    let narrowest_clk = 0
+  end
+  let sample = sample + 1
+end
+let narrowest_d_ps = narrowest_d*1e12
+let narrowest_clk_ps = narrowest_clk*1e12
+echo "narrowest_d_ps = $&narrowest_d_ps"
+echo "narrowest_clk_ps = $&narrowest_clk_ps"
+
+* time each detector's decision after its sampling edge, named decide_<sample*100+detector>
 let sample = 0
 while sample < 16
   let sampled = 60n + 40n*sample

@@ -24,8 +24,12 @@ if {[catch {
 
     # Judge codes, decision times and power from the run's log
     set judged [exec tclsh [file join $root benches convert_post.tcl] [file rootname $deck].log]
+
+    # Report the narrowest pulse at the last taps; a tap without a full pulse in some conversion reads 0
+    set pulses [named_figures [read_figures [file rootname $deck].log] {narrowest_d_ps narrowest_clk_ps}]
 } message]} {
     puts stderr "convert: $message"
     exit 1
 }
 puts $judged
+print_figures $pulses {narrowest_d_ps narrowest_clk_ps}

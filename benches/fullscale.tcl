@@ -30,12 +30,15 @@ if {[catch {
         }
         dict set inputs $name [figure $curve dt_$index]
     }
-    foreach name {ts_0 ts_62 tf_0 tf_62} {
-        dict set inputs $name [figure $steps $name]
+    # Put both lines on the time axis of the START launch
+    set lead [figure $steps launch_lead_ps]
+    foreach tap {0 62} {
+        dict set inputs ts_$tap [figure $steps ts_$tap]
+        dict set inputs tf_$tap [expr {[figure $steps tf_$tap] + $lead}]
     }
 
     # Refer the tap-0 lead to zero input through the VTC's own edge spacing there
-    dict set inputs lead0_zero [expr {[dict get $inputs tf_0] - [dict get $inputs ts_0] + [dict get $inputs dt_zero]}]
+    dict set inputs lead0_zero [expr {[figure $steps tf_0] - [figure $steps ts_0] + [dict get $inputs dt_zero]}]
 
     # Judge the edge figures with the full-scale post script
     set log [file join $env(SIGNOFF_DIR) fullscale.log]

@@ -121,6 +121,8 @@ if (t_start < 0) | (t_stop < 0)
   echo "vernier_steps: no START or STOP edge"
   quit 1
 end
+let launch_lead_ps = (t_stop - t_start)*1e12
+echo "launch_lead_ps = $&launch_lead_ps"
 let k = 0
 while k < 63
   let at_slow = -1

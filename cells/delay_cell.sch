@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {Precharge while ARM is low, sized to fill nine units within 3 ns} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 70 0 0 {name=l5 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 200 100 0 0 {name=l6 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 240 130 0 0 {name=l7 sig_type=std_logic lab=armed}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {Arming switch, wide so its drop leaves the starving source in saturation at 1.62 V} 260 80 0 0 0.2 0.2 {}
+T {Arming switch, as wide as the input switch so their drop leaves the starving source in saturation at 1.62 V} 260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 100 0 0 {name=MIN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l9 sig_type=std_logic lab=armed}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l10 sig_type=std_logic lab=IN}
@@ -40,13 +40,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 100 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=
 C {devices/lab_pin.sym} 880 70 0 0 {name=l17 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 880 130 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {Timing capacitor, one 3 x 3 um MIM unit, the same unit as the VTC sampling capacitor} 920 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=MRN W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l19 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1080 100 0 0 {name=l20 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {Restoring inverter, drives the next input switch and the tap buffer} 1140 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Restoring inverter, sized for a sharp edge into the next input switch and the tap buffer} 1140 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 300 0 0 {name=MRP W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l23 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l24 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l25 sig_type=std_logic lab=VDD}

@@ -18,12 +18,12 @@ C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
 T {Precharge while ARM is low, sized to fill nine units within 3 ns} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 70 0 0 {name=l5 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 200 100 0 0 {name=l6 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 240 130 0 0 {name=l7 sig_type=std_logic lab=armed}
 C {devices/lab_pin.sym} 240 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {Arming switch, wide so its drop leaves the starving source in saturation at 1.62 V} 260 80 0 0 0.2 0.2 {}
+T {Arming switch, as wide as the input switch so their drop leaves the starving source in saturation at 1.62 V} 260 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 100 0 0 {name=MIN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 70 0 0 {name=l9 sig_type=std_logic lab=armed}
 C {devices/lab_pin.sym} 420 100 0 0 {name=l10 sig_type=std_logic lab=IN}
@@ -64,13 +64,13 @@ C {devices/lab_pin.sym} 1100 330 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 500 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l33 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 220 500 0 0 {name=MRN W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 220 500 0 0 {name=MRN W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 470 0 0 {name=l35 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 200 500 0 0 {name=l36 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 240 530 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 500 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {Restoring inverter, drives the next input switch and the tap buffer} 260 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 500 0 0 {name=MRP W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Restoring inverter, sized for a sharp edge into the next input switch and the tap buffer} 260 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 500 0 0 {name=MRP W=3 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 530 0 0 {name=l39 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 420 500 0 0 {name=l40 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 460 470 0 0 {name=l41 sig_type=std_logic lab=VDD}

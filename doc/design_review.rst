@@ -92,6 +92,66 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - Detector dummies on every tap, mid-scale included, would bring the lines' switched capacitance to about 5.9 pF, over their power share.
      - The mid-scale taps carry no detector dummies.
      - ``convert``'s ``power_mw`` at tt.
+   * - DR-17
+     - serious
+     - The step did not follow the VTC gain across corners (2.59 and 0.42 times against 1.84 and 0.50), because the line currents lost their 3:2 ratio in short-channel mirrors, the node under the input switch shared 21 to 28% of the starved charge, and the swing to the trip level moved with the corner.
+     - Slow, fast and mid-scale cells carry one starving current from identical line biases and differ only in their count of MIM units, so the step is one unit of charge over that current and every share that does not scale with the MIM count cancels. The line bias mirrors are long or wide, and its trim pair runs in strong inversion.
+     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints both cell delays. A scratch chain of the new cells, run outside the project, is recorded in ``doc/design_notes.rst``.
+   * - DR-18
+     - serious
+     - With 260 and 210 ps cells the STOP path took 39.97 ns at ss_cold, so 400 decisions came after 30 ns.
+     - A mid-scale of four nine-unit cells against four fast cells, faster cells, and a line reset that needs no falling-edge wave.
+     - ``convert`` at tt and ss_cold (``errors``, ``t_last_ns``).
+   * - DR-19
+     - serious
+     - A detector at its threshold took 17 ns to decide at tt and once never decided.
+     - The StrongARM compares D with a reference leg at VDD, its cross-coupled pair is LVT, and a NOR latch behind low-trip inverters is asserted only after a full split.
+     - The design bench ``benches/detector.sp`` (outside CI) at tt, ss_cold and ff_hot, latest decision 576, 872 and 461 ps at 0.01 ps from the threshold; ``convert``'s late decisions.
+   * - DR-20
+     - serious
+     - Single small line reference devices moved the step from 32 to 54 ps over 10 mismatch samples.
+     - A line reference error moves the step (twice its size for the slow line, once for the fast line) and so full scale, but it adds no DNL. The PMOS mirror is wide and long, but the master mirror is one bias_core unit and the line diode sits at the starving-source density, so their area is limited (``signoff/pending``, key ``line_reference_sigma``).
+     - ``dnl_mismatch`` over 10 samples (linearity bench).
+   * - DR-21
+     - serious
+     - The linearity bench took about 20 CPU minutes a run, and its shared-source detector sweep voided mismatch samples.
+     - One launch of the lines and detector thresholds by bisection, each detector driven by its own tap buffers.
+     - The linearity bench in CI; ``doc/cpu_time.rst``.
+   * - DR-22
+     - moderate
+     - Device bypass moved the step by a third at ff_hot.
+     - A bench keeps bypass only where a run without it gives the same codes within 1 and the latest decision within 0.5 ns.
+     - The comparison in ``doc/cpu_time.rst`` (``signoff/pending``, key ``bypass_check``, until it is made for the second cut).
+   * - DR-23
+     - moderate
+     - The offset sigma read 5.97 mV against 6 mV on the schematic, and extraction adds top-plate capacitance.
+     - The trip stage gets the area for about 4.5 mV. Not met: larger trip devices slowed the ramp as much as they gained, and a standard-threshold PMOS lengthened the pedestal (``doc/design_notes.rst``, ``signoff/pending``).
+     - ``offset_sigma`` at 20 samples; the 200-sample run in ``make sweeps`` is pending.
+   * - DR-24
+     - moderate
+     - Whole-converter runs in parallel needed 38 GB.
+     - ``fullscale`` became two short block runs, and ``make test`` caps ``signoff run -j``.
+     - ``doc/cpu_time.rst`` with CPU time and peak memory.
+   * - DR-25
+     - serious
+     - The restoring inverter's edge into the next cell is about as long as a fast cell's starved share, so a reset driven by that edge conducts during the ramp.
+     - The reset is its own phase (ARM from ``line_reset``), and an arming switch in series with the input switch keeps the starving source from fighting the precharge.
+     - ``convert`` at tt and ss_cold; the cell design notes.
+   * - DR-26
+     - serious
+     - The node between a starving device and its switch is drained to 0 V between conversions and recharged from the starved node at each edge, a share that follows VCN.
+     - That charge is the same in a slow and a fast cell, because the cells differ only in MIM count, so it cancels in the step.
+     - The ``fullscale`` row at every corner.
+   * - DR-27
+     - serious
+     - The CPU budget of 130 minutes left runs out.
+     - A budget of 140 CPU minutes (aim 110) with every bench and fault measured.
+     - ``doc/cpu_time.rst``.
+   * - DR-28
+     - moderate
+     - A falling-edge reset wave could shrink a pulse to nothing before the last taps.
+     - There is no falling-edge wave any more: ``line_reset`` precharges every cell at once after both lines have fired and CLK is high, and releases them when CLK falls.
+     - ``convert`` at tt and ss_cold (a line left unreset would give no edge in the next conversion).
 
 Second review
 -------------

@@ -8,20 +8,23 @@ xbias_slow VDD VSS VBN TUNE_S vbn_slow line_bias
 xbias_fast VDD VSS VBN TUNE_F vbn_fast line_bias
 xreset VDD VSS CLK end_slow end_fast arm line_reset
 
-* Mid-scale pair: 4 mid-scale cells of eight steps each in the STOP path against
-* 4 fast cells in the START path, all biased from the fast line, so the
-* difference is exactly 32 steps and the unstarved shares cancel.
+* Mid-scale pair: 4 mid-scale cells of eight steps each and one slow cell in the
+* STOP path against 5 fast cells in the START path, all biased from the fast
+* line, so the unstarved shares cancel. The nominal 33 steps read about 32,
+* because a nine-unit cell's restoring inverter trips closer to mid-supply on its slower ramp.
 xmid0 VDD VSS STOP mid0 midtap0 vbn_fast arm delay_cell_mid
 xmid1 VDD VSS mid0 mid1 midtap1 vbn_fast arm delay_cell_mid
 xmid2 VDD VSS mid1 mid2 midtap2 vbn_fast arm delay_cell_mid
 xmid3 VDD VSS mid2 mid3 midtap3 vbn_fast arm delay_cell_mid
+xmid4 VDD VSS mid3 mid4 midtap4 vbn_fast arm delay_cell_slow
 xlead0 VDD VSS START lead0 leadtap0 vbn_fast arm delay_cell
 xlead1 VDD VSS lead0 lead1 leadtap1 vbn_fast arm delay_cell
 xlead2 VDD VSS lead1 lead2 leadtap2 vbn_fast arm delay_cell
 xlead3 VDD VSS lead2 lead3 leadtap3 vbn_fast arm delay_cell
+xlead4 VDD VSS lead3 lead4 leadtap4 vbn_fast arm delay_cell
 
 * slow line
-xslow0 VDD VSS lead3 so0 ts0 vbn_slow arm delay_cell_slow
+xslow0 VDD VSS lead4 so0 ts0 vbn_slow arm delay_cell_slow
 xslow1 VDD VSS so0 so1 ts1 vbn_slow arm delay_cell_slow
 xslow2 VDD VSS so1 so2 ts2 vbn_slow arm delay_cell_slow
 xslow3 VDD VSS so2 so3 ts3 vbn_slow arm delay_cell_slow
@@ -86,7 +89,7 @@ xslow61 VDD VSS so60 so61 ts61 vbn_slow arm delay_cell_slow
 xslow62 VDD VSS so61 so62 ts62 vbn_slow arm delay_cell_slow
 
 * fast line
-xfast0 VDD VSS mid3 fo0 tf0 vbn_fast arm delay_cell
+xfast0 VDD VSS mid4 fo0 tf0 vbn_fast arm delay_cell
 xfast1 VDD VSS fo0 fo1 tf1 vbn_fast arm delay_cell
 xfast2 VDD VSS fo1 fo2 tf2 vbn_fast arm delay_cell
 xfast3 VDD VSS fo2 fo3 tf3 vbn_fast arm delay_cell

@@ -13,7 +13,7 @@ test idle_nodesets-1.1 {cells and detectors of a small vernier} -body {
 test idle_nodesets-1.2 {the project's vernier has every cell and detector} -body {
     set lines [idle_nodesets [file join $root spice vernier.spice] xadc.xvernier]
     list [llength $lines] [llength [lsearch -all $lines {.nodeset v(t*)=0}]] [llength [lsearch -all $lines {.nodeset v(xadc.xvernier.so[0-9]*}]] [lindex $lines 1] [lindex $lines end]
-} -result {201 63 63 {.nodeset v(xadc.xvernier.xreset.reset)=1.6} {.nodeset v(t62)=0}}
+} -result {203 63 63 {.nodeset v(xadc.xvernier.xreset.reset)=1.6} {.nodeset v(t62)=0}}
 
 test idle_nodesets-2.1 {a missing netlist fails} -body {
     idle_nodesets [file join $cases nothing.spice] xadc.xvernier
