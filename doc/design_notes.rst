@@ -123,6 +123,40 @@ Design-review finding DR-2 asks whether a stage's delay depends on which edge le
      - 126.2 / 126.2
      - 20.8 / 20.8
 
+Detector offsets by bisection
+-----------------------------
+
+The first ``detector_offsets`` deck swept the lead of D over CLK through 77 clock cycles of one 158 ns transient, and all 63 fixtures hung on one 1 kOhm source per pin. Each tap-buffer input therefore saw the gate load of 63 buffers and a slow edge, and the buffers' threshold mismatch turned into tens of picoseconds of spread in the lead at the detector pins. Detectors whose thresholds fell outside the sweep voided their mismatch samples, and a ``linearity`` run took about 20 CPU minutes.
+
+Each fixture now has its own source and its own 1 kOhm on each pin ahead of its two tap buffers, so every detector sees an edge as sharp as a tap buffer gives, and Q drives one ``sky130_fd_sc_hd__inv_1``. The deck finds the 63 thresholds at once by bisection inside one ngspice run. Each fixture takes its own lead parameter, and a ``.control`` loop sets all 63 leads with ``alterparam``, resets, runs a 2.3 ns transient with one clock edge, reads every Q and halves every bracket. The bracket starts at -132.4 ps to +72.4 ps of source lead and is 0.05 ps wide after 12 runs. A last run at the midpoints measures the lead between each detector's own D and CLK pins, which is printed as ``off_K``. A detector whose bracket never left one of its ends, or whose Q was not low before the edge, prints a failed figure, and ``linearity`` then fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (schematic)
+     - Offsets (ps)
+     - CPU of the deck (s)
+   * - tt
+     - -30.99 for every detector
+     - 140
+   * - ss_cold
+     - -39.63 for every detector
+     - 122
+   * - tt, mismatch sample 2
+     - -34.3 to -27.6
+     - 132
+
+The CPU times were taken while other simulations loaded the machine. Without that load a run step costs about 4 s (1.7 s of it the ``reset``, which expands every kit device again), so a nominal run takes about a minute.
+
+Several settings of the deck avoid traps that were met on the way:
+
+- PWL corners are breakpoints, and with 63 D edges at 63 different leads a mismatch run needed about 700 time points a step against 70 without mismatch. The sources are therefore smooth tanh edges (about 33 ps from 10% to 90%).
+- Without breakpoints the default ``reltol`` lets the step run across the edges. At 1e-3 the offsets of sample 2 read 6 ps low on average and up to 13 ps low against a 10 ps step with ``reltol=1e-4``. The deck sets ``reltol=1e-4``, and a five times smaller step (10 ps) then moves the offsets of sample 2 by 0.07 ps on average and by at most 0.24 ps.
+- After the first ``reset`` each control-language statement costs about 2 ms, so the loop keeps few statements per detector and narrows the brackets with 63-element vectors in the ``const`` plot. ``$&name[index]`` prints nothing, and ``$&`` prints six significant digits, so the leads are whole femtoseconds.
+- The set-reset latch holds either state at the operating point. A ``.nodeset`` starts it with Q low, and the last run checks that Q is low before the edge. A variant that cleared Q with an extra clock cycle and 0.35 ns of precharge read every offset 3.1 ps higher, a shift common to all detectors that moves no code edge against another.
+
+The deck prints ``undecided``, the count of readings with Q still between 10% and 90% of the supply at the end of a run. It reads 63 at tt (the 63 equal detectors in one late step), 189 at ss_cold and 53 in sample 2 at tt. Such readings come only from leads close to a threshold.
+
 Open
 ----
 

@@ -65,6 +65,12 @@ test code_edges-1.6 {longer stop delays move the transfer up} -body {
     lindex [dict get [code_edges {-200 200} {-2000 2000} $start $stop $offsets] edges] 31
 } -match near -result -10
 
+test code_edges-1.7 {a stage step of twice the size doubles the LSB} -body {
+    lassign [ideal_stages] start stop offsets
+    set start [lmap value $start {expr {$value * 4.0 / 3.0}}]
+    summary [code_edges {-200 200} {-2000 2000} $start $stop $offsets]
+} -match near -result {10 640 0 0 0}
+
 test code_edges-2.1 {worst DNL early and positive} -body {
     set result [shifted {5 30 6 15}]
     list [dict get $result dnl_lsb] {*}[pick $result dnl {5 6 7}]
@@ -202,5 +208,39 @@ test code_edges-7.8 {a garbled offset fails} -body {
     lassign [ideal_stages] start stop offsets
     code_edges {-200 200} {-2000 2000} $start $stop [lreplace $offsets 40 40 1e]
 } -returnCodes error -result {code_edges: offset_40 is not a number (1e)}
+
+test code_edges-7.9 {an empty offset list fails} -body {
+    lassign [ideal_stages] start stop offsets
+    code_edges {-200 200} {-2000 2000} $start $stop {}
+} -returnCodes error -result {code_edges: offset has 0 values, expected 63}
+
+test code_edges-7.10 {a nan start delay fails} -body {
+    lassign [ideal_stages] start stop offsets
+    code_edges {-200 200} {-2000 2000} [lreplace $start 3 3 nan] $stop $offsets
+} -returnCodes error -result {code_edges: start_delay_3 is not finite (nan)}
+
+test code_edges-8.1 {offsets read from a detector bench log} -body {
+    set offsets [figure_list [read_figures [file join $cases detector_offsets_good.log]] off 63]
+    list [llength $offsets] [lindex $offsets 0] [lindex $offsets 62]
+} -match near -result {63 -31.39 -28.8645}
+
+test code_edges-8.2 {a detector that never flipped fails} -body {
+    figure_list [read_figures [file join $cases detector_offsets_failed.log]] off 63
+} -returnCodes error -result {measure off_17 failed}
+
+test code_edges-8.3 {a log cut short fails at its first missing offset} -body {
+    figure_list [read_figures [file join $cases detector_offsets_short.log]] off 63
+} -returnCodes error -result {figure off_40 is missing}
+
+test code_edges-8.4 {the linearity bench stops outside signoff} -setup {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+} -body {
+    run_post linearity
+} -cleanup {
+    array set env $saved
+} -result {1 {} {linearity: SIGNOFF_DIR is not set; run this bench through signoff}}
 
 cleanupTests
