@@ -5,21 +5,12 @@ foreach script {figures spice_run} {
     source [file join $root scripts $script.tcl]
 }
 
-# Run one bench deck under this corner's header and netlist
-proc run_block {bench} {
-    global root env
-    set deck [file join $env(SIGNOFF_DIR) $bench.sp]
-    write_deck [file join $root benches $bench.sp] $deck
-    puts "fullscale: running $bench"
-    return [finish_run [start_run $deck] $deck]
-}
-
 if {[catch {
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set; run this bench through signoff"
     }
-    set curve [run_block vtc]
-    set steps [run_block vernier_steps]
+    set curve [run_block fullscale vtc]
+    set steps [run_block fullscale vernier_steps]
 
     # Pick the VTC points at -100, 0 and +100 mV
     set inputs [dict create vdd [figure $curve supply] vtest_mv 100.0]

@@ -184,6 +184,7 @@ Vernier cells, second cut
 **Trim pair in weak inversion.** The first trim pair of ``line_bias`` (W = 4, L = 1) compared TUNE with VDD/2 in weak inversion, so the 90 mV by which VDD/2 moves at 1.62 V and 1.98 V swung 80% of the trim tail and moved the line current by 15%. The pair is now W = 0.5, L = 4 in strong inversion, and the diode current over the master current reads 3.09, 2.86 and 3.14 at tt, ss_cold and ff_hot. The master mirror itself was first drawn as W = 6, L = 6 for matching, and gave 21% more than the bias_core unit it copies because of the length dependence of the threshold, so it is one W = 2, L = 2 unit again.
 
 **Lines not precharged after the operating point.** With the line reset nodeset to its released state, the operating point left every starved node floating at a leakage level, and the first launch of ``vernier_steps`` read slow cells 20 ps fast. The reset holds the lines precharged whenever CLK is high, so the idle nodesets now put the reset latch in its set state.
+
 Detector offsets by bisection
 -----------------------------
 

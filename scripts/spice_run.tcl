@@ -1,5 +1,7 @@
 # ngspice runs for command benches
 
+set project_root [file dirname [file dirname [file normalize [info script]]]]
+
 # Find the lines of an ngspice log that make its results worthless
 proc run_errors {text} {
     set found {}
@@ -65,4 +67,36 @@ proc finish_run {pipe deck} {
         error "[file tail $deck]: [lindex $errors 0]; see $log"
     }
     return [parse_figures $text]
+}
+
+# Read the CPU seconds of the finished child processes, or -1 where /proc is missing
+proc child_cpu_seconds {} {
+    if {[catch {
+        set channel [open /proc/self/stat]
+        set text [read $channel]
+        close $channel
+        lassign [lrange [string range $text [string last ")" $text]+2 end] 13 14] user system
+        set seconds [expr {double($user + $system) / $::clock_ticks}]
+    }]} {
+        return -1
+    }
+    return $seconds
+}
+if {[catch {exec getconf CLK_TCK} clock_ticks]} {
+    set clock_ticks 100
+}
+
+# Run one bench deck under this corner's header and netlist
+proc run_block {tag bench} {
+    global env
+    set deck [file join $env(SIGNOFF_DIR) $bench.sp]
+    write_deck [file join $::project_root benches $bench.sp] $deck
+    puts "$tag: running $bench"
+    set before [child_cpu_seconds]
+    set figures [finish_run [start_run $deck] $deck]
+    set after [child_cpu_seconds]
+    if {$before >= 0 && $after >= 0} {
+        puts [format "%s: %s took %.1f CPU s" $tag $bench [expr {$after - $before}]]
+    }
+    return $figures
 }
