@@ -13,13 +13,13 @@ vtune_f tune_f_src 0 {tune_f}
 rtune_s tune_s_src tune_s 10k
 rtune_f tune_f_src tune_f 10k
 
-* sampling clock: the lines are armed from 15 ns and reset after CLK rises at 45 ns
-vclk clk_src 0 pwl(0 {vdd} 15n {vdd} 15.1n 0 45n 0 45.1n {vdd})
+* sampling clock: CLK falls at 2 ns and stays low, so the lines stay armed
+vclk clk_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 rclk clk_src clk 50
 
 * launch: START leads STOP by 4 ns, so START leads at every stage as in a conversion
-vstart start_src 0 pwl(0 0 20n 0 20.1n {vdd})
-vstop stop_src 0 pwl(0 0 24n 0 24.1n {vdd})
+vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd})
+vstop stop_src 0 pwl(0 0 9n 0 9.1n {vdd})
 rstart start_src start_in 1k
 rstop stop_src stop_in 1k
 
@@ -99,7 +99,7 @@ xload60 t60 0 0 vdd vdd nc60 sky130_fd_sc_hd__inv_1
 xload61 t61 0 0 vdd vdd nc61 sky130_fd_sc_hd__inv_1
 xload62 t62 0 0 vdd vdd nc62 sky130_fd_sc_hd__inv_1
 
-.tran 20p 50n
+.tran 20p 33n
 
 .control
 set num_threads=1
