@@ -123,6 +123,60 @@ Design-review finding DR-2 asks whether a stage's delay depends on which edge le
      - 126.2 / 126.2
      - 20.8 / 20.8
 
+Offset of the VTC trip stage
+----------------------------
+
+The input-referred offset sigma is 5.97 mV over 20 mismatch samples (``signoff sim signoff/lanetimeadc.toml offset --corner tt --samples 20``), against the specification's 6 mV and the 4.5 mV aimed at on the schematic. The trip inverter of ``vtc_half`` sets most of it. Its trip level is the switching point of an inverter made of an LVT PMOS (MPTRIP, W=6 L=1) and a weak NMOS (MNTRIP, W=1 L=2), both gated by the top plate, so the threshold of each device moves the trip level in proportion to its share of the inverter's transconductance (0.65 for the PMOS, 0.35 for the NMOS at tt). A millivolt of trip level costs about 12 ps, because the top plate ramps at 82 mV/ns.
+
+The contributions below come from a copy of the ``vtc`` deck at zero input in which one device of the START half-cell at a time had a 5 mV source in series with its gate (the resistors were lengthened by 1% instead). Each sensitivity was multiplied by the kit's mismatch sigma for that device and divided by the gain of 10.3 ps/mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Sensitivity (ps/mV)
+     - Threshold sigma (mV)
+     - Input-referred, one half-cell (mV)
+   * - MPTRIP (pfet_01v8_lvt, W=6 L=1)
+     - 8.26
+     - 4.45
+     - 3.56
+   * - MNTRIP (nfet_01v8, W=1 L=2)
+     - 3.87
+     - 2.37
+     - 0.89
+   * - MSRC (discharge source)
+     - 16.9
+     - 0.42
+     - 0.69
+   * - MNB1 (second inverter)
+     - 0.44
+     - 13.4
+     - 0.57
+   * - R1 and R2 (degeneration, 0.29% each)
+     - 16.8 per % of R
+     - 
+     - 0.47 each
+   * - MDUMP (steering switch)
+     - 0.39
+     - 8.7
+     - 0.33
+   * - All devices of the half-cell
+     - 
+     - 
+     - 3.86 (5.45 for the pair)
+
+Everything outside the trip stage adds about 1 mV per half-cell, so the 4.5 mV aim needs the trip stage at about 3 mV per half-cell or less, and lower still once extraction adds top-plate capacitance. The discharge-source terms scale with the ramp length, so a shorter pedestal also helps them.
+
+Two limits make this hard to reach with the present inverter:
+
+- Gate area on the top plate is expensive. The kit's matching constant of pfet_01v8_lvt (10.9 mV um) is three times that of nfet_01v8, and both trip devices are near or in inversion during the ramp, so their gate capacitance loads the top plate in full. An inverter of W=8 L=1.5 (PMOS) and W=1 L=4 (NMOS) slowed the ramp from 82 to 67 mV/ns and lengthened the zero-input ramp from 5.60 ns to 7.56 ns. Every millivolt of trip level is then referred to the input through a larger (C_S + Cp)/C_S, which takes back most of what the area gains.
+- The trip level is boxed in by the corners. The ramp at the largest input of the ``vtc`` bench starts about 0.52 V below VDD (1.28 V at tt), so near 1.10 V at ss_cold and 1.46 V at ff_hot. The inverter's switching point moves by about -0.21 V to ss_cold and +0.24 V to ff_hot (DC sweeps: 1.06 V at tt, 0.85 V at ss_cold, 1.30 V at ff_hot), so it cannot be raised much at tt to shorten the pedestal without reaching the ramp start at ff_hot. Sizes that lifted the tt switching point to 1.13 V to 1.18 V put it at 1.41 V to 1.48 V at ff_hot. A standard-threshold PMOS, which matches better, switches at about 0.74 V at tt and lengthens the pedestal.
+
+Weakening the NMOS to pay for a larger PMOS moves the share of the trip level onto the PMOS. A PMOS of W=8 L=1 with an NMOS of W=0.6 L=2 kept the ramp rate (81 mV/ns), but the PMOS share rose to 0.74 and the half-cell total stayed at 3.8 mV.
+
+A trip stage that removes the device thresholds from the trip level looks necessary. One form is an inverter that is auto-zeroed while the top plate is precharged and that is AC-coupled to the top plate, with a step from DIS on a second capacitor setting the trip level at a fixed fraction of VDD below the precharge level. That fraction tracks VDD at the corners (about 0.11 V lower at ss_cold and 0.11 V higher at ff_hot than at tt). A first trial of that form (two 3 x 3 um MIM units from the top plate, one 2.63 x 2.63 um unit from DIS, an inverter of W=0.42 L=1 and W=0.84 L=1, about 3 uA a half-cell while it is auto-zeroed) tripped and converted at tt, but its coupling step was too small (trip at 0.92 V) and the slow inverter lagged its own switching point by about 0.1 V at the trip. Before such a stage can land, the coupling step, the inverter's speed against its auto-zero current, and the matching of the two coupling capacitors (about 0.2% of ratio sigma is already 1.4 mV of trip level on a 0.69 V step) must be sized together. The offset row keeps its 5.97 mV until then.
+
 Open
 ----
 
