@@ -276,12 +276,10 @@ A trip stage that removes the device thresholds from the trip level looks necess
 Open
 ----
 
-**Step against VTC gain across corners.** The VTC gain is 10.29 ps/mV at tt, 18.98 ps/mV at ss_cold and 5.12 ps/mV at ff_hot (``vtc`` runs), so the step must scale by about 1.84 and 0.50 to hold the full scale. The step scales by 2.59 and 0.42 instead. A two-part fit of the fast cell's delay gives a current-dependent part of 99 ps at tt, 256 ps at ss_cold and 42 ps at ff_hot, so the cell's discharge does not follow I_B. The cause has not been found yet. One candidate, not yet checked, is the slow input edge of each cell, during which the reset PMOS and the switch NMOS conduct together. The converter rows at ss_cold and ff_hot stay in ``signoff/pending`` until this is mended.
+**Full scale across corners.** The normalized full scale reads 305, 337 and 335 mVpp at tt, ss_cold and ff_hot (``fullscale``, schematic), so the two extremes sit about 10% above tt. It does not come from the line bias, whose diode current over the master current reads 1.672, 1.672 and 1.686 at the three corners in an operating point of ``line_bias`` alone. The likely cause, not yet separated by a run, is the restoring inverter, whose delay after the starved node crosses mid-supply depends on the ramp rate, so it adds a little to a slow cell that does not scale with the MIM count. The full scale was centred between the corners with the fixed share of ``line_bias`` (MPF), and each extreme keeps about 4% of margin to its limit.
 
-**Line current under mismatch.** In the first linearity mismatch samples at tt the mean Vernier step ranged from 32 ps to 54 ps against 49.5 ps nominal (``signoff sim signoff/lanetimeadc.toml linearity --corner tt --samples 10``), and the largest DNL reached 0.89 LSB. Each line's current is set by single reference devices in ``line_bias``, so their mismatch moves the whole line. The reference devices need more area, or more units in parallel, before the DNL rows with mismatch can be met.
+**Line current under mismatch.** Each line's current comes from a diode at the density of the starving sources (W = 0.43, L = 1) and a master mirror of one bias_core unit, so a line's current sigma is a few percent. Because the step is twice the slow line's share less the fast line's, such an error moves full scale but adds no DNL. ``linearity`` read a full scale from 293 to 335 mV over its 10 mismatch samples at tt, against 305 mV nominal (``signoff run``, before the line launch was shortened).
 
-**Offset margin.** The offset sigma is 5.97 mV against 6 mV over 20 samples on the schematic. The LVT PMOS of the trip inverter contributes most of it (about 8.4 ps of zero-input edge spacing per mV of its threshold). Extraction will add top-plate capacitance, so the row is likely to miss once the VTC core is drawn unless the trip stage changes.
+**Offset margin.** The offset sigma is 5.98 mV against 6 mV over 20 samples on the schematic. The trip stage could not be given more area without slowing the ramp (see the note on the offset of the VTC trip stage), and extraction will add top-plate capacitance, so the row is likely to miss once the VTC core is drawn unless the trip stage changes.
 
-**Slow decisions near a detector's threshold.** In the first ``convert`` run that timed every decision (tt), the detector at the code boundary of sample 5 (detector 10) decided 28.3 ns after the sampling edge, about 17 ns after its clock, while every other detector decided within 23.5 ns. Inside 30 ns this is no error, but it leaves 1.7 ns of margin at tt. The current ``convert`` run (KLU with bypass, 0.1 ns step argument) has its latest decision at 23.2 ns at tt, because no sample now lands as close to a threshold. At ss_cold 400 of the 1008 decisions of the ramp come later than 30 ns, the latest at 39.97 ns, while at ff_hot every decision comes within 13.7 ns (``signoff run``). The StrongARM's regeneration from a near-zero input must be made faster, or the detector given a defined decision within its clock phase.
-
-**Detector latches at the operating point.** In a deck without the idle nodesets (``vernier_steps``), every detector's set-reset latch sits at its metastable point at ``.op`` (Q = QB = 0.79 V), and the 63 latches then draw about 1.1 mA until the first clock. Power is therefore taken from the transient, over settled conversions, never from the operating point.
+**Detector latches at the operating point.** In the first cut, in a deck without the idle nodesets, every detector's set-reset latch sat at its metastable point at ``.op`` (Q = QB = 0.79 V) and the 63 latches drew about 1.1 mA until the first clock. Power is therefore taken from the transient, over settled conversions, never from the operating point.
