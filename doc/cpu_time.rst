@@ -76,6 +76,9 @@ Design benches outside CI
    * - detector (one detector, lead bisected to its threshold and stepped to 0.01 ps either side)
      - ``signoff sim`` on a configuration outside the repository, one corner
      - about 85 s
+   * - cells (seven fast and seven slow cells against the VTC)
+     - ``signoff sim`` on a configuration outside the repository, three corners at once
+     - about 0.4 min
    * - vernier_steps on its own
      - ``signoff sim`` on a configuration outside the repository, tt
      - 2.2 min (50 ns launch)

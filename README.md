@@ -63,6 +63,9 @@ The stretch row for DNL under mismatch (0.5 LSB) is missed: 6 of the 10 samples 
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
 | detector | One detector through its tap buffers, lead swept to 0.01 ps from its threshold (design bench, outside CI) | | 1.5 min |
+| cells | Seven fast and seven slow cells on one line bias against the VTC: cell delays, step, unstarved share, full scale at any corner or supply (design bench, outside CI) | | 0.4 min |
+
+The design benches run through `signoff sim` on a copy of `signoff/lanetimeadc.toml` kept outside the repository, with a `[[bench]]` entry for the deck added.
 
 `doc/cpu_time.rst` gives the measured times and peak memory.
 
