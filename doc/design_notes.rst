@@ -280,7 +280,7 @@ Open
 
 **Line current under mismatch.** Each line's current comes from a diode at the density of the starving sources (W = 0.43, L = 1) and a master mirror of one bias_core unit, so a line's current sigma is a few percent. Because the step is twice the slow line's share less the fast line's, such an error moves full scale but adds no DNL. ``linearity`` read a full scale from 293 to 335 mV over its 10 mismatch samples at tt, against 305 mV nominal (``signoff run``, before the line launch was shortened).
 
-**Full scale against supply at one process and temperature.** The design bench ``benches/cells.sp`` (a fast and a slow chain of seven cells on one line bias, read against the VTC at plus and minus 100 mV, outside CI) gives a full scale times 1.8 V/VDD of 397, 314 and 269 mVpp at tt and 27 C for 1.62, 1.8 and 1.98 V (``signoff sim`` on a configuration outside the repository with ``--at vdd=1.62,1.98``). The full scale should grow with VDD, so these should match. The starved node's slope at a fixed fraction of the supply rises by about 50% from 1.62 to 1.98 V, while the master current rises by about 11% (9.51 to 10.59 uA, the beta multiplier has no cascode) and the line bias diode by 8%. In a slow cell at mid-ramp the arming switch drops 0.35 V and the starving source has only 0.30 V across it at 1.62 V (0.50 V at 1.98 V), so the starving source works in triode and the switches, whose gates sit at VDD, set much of the current. At the three corners this supply dependence is partly offset by process and temperature, which is why the ``fullscale`` row is met there. The crossings of the specification's ranges (ff at 105 C and 1.62 V in particular) are expected to miss. A fix needs the starving source in saturation over the whole ramp at 1.62 V: the arming switch at the foot with the full supply on its gate and both switches wide enough that their drop stays near 0.1 V, with the starving source wide enough for a lower overdrive.
+**Full scale against supply at one process and temperature.** The design bench ``benches/cells.sp`` (a fast and a slow chain of seven cells on one line bias, read against the VTC at plus and minus 100 mV, outside CI) gives a full scale times 1.8 V/VDD of 397, 314 and 269 mVpp at tt and 27 C for 1.62, 1.8 and 1.98 V (``signoff sim`` on a configuration outside the repository with ``--at vdd=1.62,1.98``). The full scale should grow with VDD, so these should match. The starved node's slope at a fixed fraction of the supply rises by about 50% from 1.62 to 1.98 V, while the master current rises by about 11% (9.51 to 10.59 uA, the beta multiplier has no cascode) and the line bias diode by 8%. In a slow cell at mid-ramp the arming switch drops 0.35 V and the starving source has only 0.30 V across it at 1.62 V (0.50 V at 1.98 V), so the starving source works in triode and the switches, whose gates sit at VDD, set much of the current. At the three corners this supply dependence is partly offset by process and temperature, which is why the ``fullscale`` row is met there. The crossings of the specification's ranges (ff at 105 C and 1.62 V in particular) are expected to miss. A scratch chain outside the project with the arming switch moved to the foot (W = 8, full supply on its gate) cut the rise of the step over VDD from 1.62 to 1.98 V from the ideal by about half (step over VDD 34.2, 28.7 and 26.2 ps/V against 34.8, 26.9 and 22.6), but widened the spread between the corners (321, 357 and 289 mVpp estimated), and a wider starving source made both worse. The rest follows the restoring inverter, which trips with the starved node at 0.23 to 0.29 of VDD, well past mid-supply, because its delay after the mid-supply crossing (77, 62 and 54 ps at 1.62, 1.8 and 1.98 V) is as long as a fast cell's ramp. The cell needs a restoring stage that trips near a fixed fraction of VDD within a small part of the ramp.
 
 The same bench reads 314, 338 and 367 mVpp at tt, ss_cold and ff_hot, where ``fullscale`` reads 305, 337 and 335 mVpp. The chain measures cells 1 to 5 on a line bias with 16 cells, and ``fullscale`` the mean over 62 cells of full lines, so at ff_hot the step changes along a full line, which also shows in the INL of 0.88 LSB there.
 
