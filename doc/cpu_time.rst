@@ -64,6 +64,11 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
 
 One ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
 
+Finer step
+----------
+
+``fullscale`` at tt with a five times smaller step argument (4 ps on the lines, 2 ps on the VTC, in a copy of the sources outside the repository) took 8.8 CPU minutes and read 309.23 mVpp, a step of 49.70 ps and cell delays of 158.77 and 109.07 ps, against 305.08 mVpp, 49.02 ps, 159.78 and 110.76 ps with the CI settings. The CI settings read the full scale 1.4% low.
+
 Design benches outside CI
 -------------------------
 
