@@ -7,8 +7,8 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/lanetimeadc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := build/signoff/lanetimeadc.sim.convert/spec/convert
-# A whole-converter run holds about 2.5 GB, so at most six run at once (15 GB)
-JOBS := 6
+# One run a core, and at most six at once, because a whole-converter run holds about 2.5 GB (15 GB)
+JOBS := $(shell n=$$(nproc); echo $$(( n < 6 ? n : 6 )))
 
 ifeq ($(strip $(HOME)),)
 export HOME := $(shell mktemp -d)

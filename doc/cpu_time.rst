@@ -3,7 +3,7 @@ CPU time
 
 Every figure below is the CPU time of one ngspice thread, read from the shell's ``time`` around ``signoff sim`` or ``signoff run``, or from the per-run lines that the command benches print (``linearity: vernier_steps took ... CPU s``). Peak memory is the largest resident size of each deck's ngspice process, sampled every 2 s with ``ps`` while the runs went. No test gates on these numbers. The budget is 140 CPU minutes for a whole ``signoff run``, aiming at 110, so that ``.ci/run`` ends within 80 minutes on 2 cores.
 
-A whole-converter run of ngspice holds about 2.5 GB, because every kit device instance carries its own copies of the binned models. signoff runs as many simulations at once as the process may use cores, and ``make test`` caps that at six (``-j 6``, about 15 GB at most).
+A whole-converter run of ngspice holds about 2.5 GB, because every kit device instance carries its own copies of the binned models. ``make test`` runs one simulation a core, and at most six at once (about 15 GB), because an explicit ``-j`` overrides the core count that signoff would take from the CPU affinity.
 
 Benches in CI
 -------------

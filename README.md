@@ -84,7 +84,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs at most six simulations at once.
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once.
 
 ## Documents
 
