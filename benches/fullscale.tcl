@@ -21,6 +21,7 @@ if {[catch {
         }
         dict set inputs $name [figure $curve dt_$index]
     }
+
     # Put both lines on the time axis of the START launch
     set lead [figure $steps launch_lead_ps]
     foreach tap {0 62} {

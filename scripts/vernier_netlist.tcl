@@ -1,5 +1,10 @@
 # Vernier netlist writer
 
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh vernier_netlist.tcl OUTPUT"
+    exit 1
+}
+
 set stages 63
 set midscale 4
 
