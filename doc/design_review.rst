@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. A run that is named here but has not been made yet is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28 came later, from reading the first transistor cut and its runs, and their fixes are in the second cut. A run that is named here but has not been made yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - DR-1
      - serious
      - The detectors loaded the lines unequally (a fast tap drove a clock pin, a slow tap one data gate, and a detector input sat on a slow starved node). A one-line delay counts about five times in full scale, so 15 ps of difference at ss_cold gave 273 mVpp normalized.
-     - Every delay cell drives an identical tap buffer, every tap carries the same load, and no detector touches a starved node. Slow, fast and mid-scale cells are one cell with different bias.
-     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner (258.6 and 209.6 ps at tt, 149.2 and 128.8 ps at ff_hot; at ss_cold the run is refused because a conversion outlasts its cycle).
+     - Every delay cell drives an identical tap buffer, every tap carries the same load, and no detector touches a starved node. Slow, fast and mid-scale cells share every device and differ only in their count of MIM units (DR-17).
+     - The ``fullscale`` row at tt, ss_cold and ff_hot, which prints ``slow_cell_ps`` and ``fast_cell_ps`` at each corner (159.8 and 110.8 ps at tt, 275.9 and 185.9 ps at ss_cold, 106.2 and 76.8 ps at ff_hot).
    * - DR-2
      - serious
      - Block runs that launched START and STOP together measured stages past mid-scale with their detector already fired, so the model's full scale came out about 40% high.
      - Tap buffers isolate the timing node. Stage steps are taken with START leading at every stage.
-     - ``vernier_steps`` (part of the linearity bench, which is out of the configuration for CI time) launches with START leading by 4 ns and by 1.6 ns; its stage delays, run on the first cut, are compared in ``doc/design_notes.rst``. The model comparison (``model_agreement``) is pending.
+     - ``vernier_steps`` (part of ``fullscale`` and ``linearity``) launches with START leading by 4 ns, so START leads at every stage. The first cut's comparison with a 1.6 ns lead is in ``doc/design_notes.rst``. The model comparison (``model_agreement``) is pending.
    * - DR-3
      - serious
      - The offset budget left out the top-plate parasitic charge and the trip inverter referred through (C_S + Cp)/C_S, so the sum reached 6.1 to 6.9 mV.
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - With 250 and 200 ps cells the last detector decided 34 to 39 ns after the sample at ss_cold, so code 63 could be lost at the encoder's capture.
      - Cells of about 150 and 100 ps, a mid-scale of 16 fast cells, and a last decision within 30 ns at ss_cold.
-     - ``convert`` times every detector's decision in every sample and counts each one later than 30 ns as an error (review case R2-1), and the ``convert_corners`` row needs code 63 at ss_cold. It is not closed yet: at ss_cold the top samples read 51 and 53 and 400 decisions come later than 30 ns (latest 39.97 ns), because the cells are still about 260 and 210 ps and the Vernier step does not track the VTC gain there (``signoff/pending``). At tt the latest decision is 23.2 ns, at ff_hot 13.7 ns.
+     - ``convert`` times every detector's decision in every sample and counts each one later than 30 ns as an error (review case R2-1), and the ``convert_corners`` row needs code 63 at ss_cold. The latest decision is 15.6 ns at tt, 27.3 ns at ss_cold and 9.8 ns at ff_hot, with no error at any corner.
    * - DR-5
      - serious
      - The whole converter needs 20 to 45 CPU minutes a corner, so CI could pass 30 minutes.
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - The unstarved share of the mid-scale delay does not track the bias, so the zero-input code drifted by 1 to 10 LSB across corners.
      - A matched chain of the same unstarved stages in the START path cancels that share.
-     - ``fullscale`` prints ``zero_code`` at every corner. It is not closed yet: the zero-input code is 24.6 at tt and 21.8 at ff_hot, because each trim-chain stage is slower than the unstarved share it cancels (``signoff/pending``). The model's lowest and highest tone codes are pending.
+     - ``fullscale`` prints ``zero_code`` at every corner: 31.6, 31.0 and 33.5 at tt, ss_cold and ff_hot (``signoff/pending``, key ``midscale``, for ff_hot). The model's lowest and highest tone codes are pending.
    * - DR-9
      - moderate
      - The MIM model moves the edge term as well as the area term, so different capacitor shapes do not hold their ratio.
@@ -61,11 +61,11 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Cell mismatch accumulates along the line into INL, so 7% of parts fell below 31 dB in a 200-part estimate.
      - Stage-step sigma of at most 6.5 ps. The model bench will report the SNDR of each linearity mismatch sample.
-     - The ``dnl_mismatch`` rows (10 samples), not measured: the linearity bench is out of the configuration, and its detector offset sweep failed in some mismatch samples. The model bench is pending.
+     - The ``dnl_mismatch`` row over 10 samples at tt (worst 0.76 LSB). The model bench is pending.
    * - DR-11
      - serious
      - At ss_cold with the 130% input that makes STOP latest, the plan's figures leave almost none of the 30 ns decision window; a decision at 34 ns gives the right code with the delay-free RTL encoder while the real encoder would register a wrong one at 40 ns (also review case R2-1 below).
-     - The plan moves to cells of about 120 and 70 ps and a mid-scale pair of 32 slow-biased and 32 fast-biased cells, and every decision later than 30 ns after CLK falls counts as an error. The first cut still has cells of about 260 and 210 ps and a 16-cell mid-scale (``signoff/pending``).
+     - Faster cells (160 and 111 ps at tt), a mid-scale of four nine-unit cells and one two-unit cell against five fast cells, and every decision later than 30 ns after CLK falls counts as an error.
      - ``convert`` at tt, ss_cold and ff_hot: ``errors`` counts late decisions, and ``t_last_ns`` prints the latest one. The encoder flow's input-delay constraint is not built yet.
    * - DR-12
      - serious
@@ -85,7 +85,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
    * - DR-15
      - moderate
      - The latest decision follows the STOP path, and a 0.5 ns trim chain cannot cancel the unstarved share of a 40-cell fast mid-scale, which moves the zero-input code by about 14 LSB.
-     - The plan's mid-scale pair of 32 slow-biased and 32 fast-biased cells. Not built: the first cut has 16 fast mid-scale cells and an unstarved trim chain, and its zero-input code is about 25 (``signoff/pending``, key ``midscale``).
+     - A mid-scale of matched chains: four nine-unit cells and one two-unit cell in the STOP path against five fast cells in the START path, all on the fast line's bias, so the unstarved shares cancel and the difference is a count of MIM units.
      - ``fullscale`` prints ``zero_code`` at every corner; ``convert`` prints the latest decision time.
    * - DR-16
      - moderate
