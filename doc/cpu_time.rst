@@ -64,6 +64,33 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
 
 One ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
 
+Device bypass
+-------------
+
+``convert`` keeps KLU with device bypass. The same bench without bypass (KLU alone, in a copy of the sources outside the repository) gave ramp codes within one code of the bypass run at every corner and a latest decision within 0.15 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes with bypass
+     - Codes without bypass
+     - Latest decision with and without (ns)
+   * - tt
+     - 0 0 0 4 10 16 22 28 34 40 46 51 57 63 63 63
+     - 0 0 0 4 10 16 22 28 34 40 46 52 57 63 63 63
+     - 15.56 and 15.67
+   * - ss_cold
+     - 0 0 0 0 5 11 18 25 31 37 43 49 55 60 63 63
+     - 0 0 0 0 5 12 18 24 31 37 43 49 55 61 63 63
+     - 27.33 and 27.48
+   * - ff_hot
+     - 0 1 7 11 16 21 26 31 36 41 46 50 56 60 63 63
+     - 0 1 6 11 16 21 25 31 36 41 46 51 56 61 63 63
+     - 9.78 and 9.88
+
+Without bypass ``convert`` took 13.8 CPU minutes at tt, run alone, against about 11.7 with bypass.
+
 Finer step
 ----------
 

@@ -26,7 +26,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - The offset budget left out the top-plate parasitic charge and the trip inverter referred through (C_S + Cp)/C_S, so the sum reached 6.1 to 6.9 mV.
      - Offset budgeted on the discharged charge, aiming at 4.5 mV.
-     - The ``offset_sigma`` row (20 samples at tt). ``vtc`` prints ``ramp_ns``, the ramp time at zero input. The 200-sample run outside CI is pending.
+     - The ``offset_sigma`` row (20 samples at tt). ``vtc`` prints ``ramp_ns``, the ramp time at zero input. The 200-sample run of ``make sweeps`` reads 6.03 mV (``doc/sweeps.rst``).
    * - DR-4
      - serious
      - With 250 and 200 ps cells the last detector decided 34 to 39 ns after the sample at ss_cold, so code 63 could be lost at the encoder's capture.
@@ -121,12 +121,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Device bypass moved the step by a third at ff_hot.
      - A bench keeps bypass only where a run without it gives the same codes within 1 and the latest decision within 0.5 ns.
-     - The comparison in ``doc/cpu_time.rst`` (``signoff/pending``, key ``bypass_check``, until it is made for the second cut).
+     - The comparison in ``doc/cpu_time.rst``: without bypass the codes move by at most one and the latest decision by at most 0.15 ns at every corner.
    * - DR-23
      - moderate
      - The offset sigma read 5.97 mV against 6 mV on the schematic, and extraction adds top-plate capacitance.
      - The trip stage gets the area for about 4.5 mV. Not met: larger trip devices slowed the ramp as much as they gained, and a standard-threshold PMOS lengthened the pedestal (``doc/design_notes.rst``, ``signoff/pending``).
-     - ``offset_sigma`` at 20 samples; the 200-sample run in ``make sweeps`` is pending.
+     - ``offset_sigma`` at 20 samples (5.98 mV); the 200-sample run of ``make sweeps`` reads 6.03 mV (``doc/sweeps.rst``).
    * - DR-24
      - moderate
      - Whole-converter runs in parallel needed 38 GB.

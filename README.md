@@ -50,7 +50,7 @@ ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 56 60 63 63
 
 The stretch row for DNL under mismatch (0.5 LSB) is missed: 6 of the 10 samples read more than 0.5 LSB. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
 
-`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. `fullscale` and `linearity` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt (309.2 against 305.1 mVpp).
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget; a run without bypass gives codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`). `fullscale` and `linearity` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt (309.2 against 305.1 mVpp).
 
 At the crossings of the specification's ranges (`doc/crossings.rst`) the full scale misses its limits (263 to 516 mVpp), because the step of the delay cells follows the supply more than the VTC gain does. The three sign-off corners meet the row, but the cells still need a fix there (`signoff/pending`, `crossings`).
 
@@ -93,6 +93,7 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 | `doc/design_review.rst` | The design-review findings, their fixes and the run that covers each |
 | `doc/design_notes.rst` | Each design failure met so far, with its cause and fix, and what is still open |
 | `doc/cpu_time.rst` | CPU time and peak memory of every bench |
+| `doc/sweeps.rst` | The longer records of `make sweeps`, such as the 200-sample offset run |
 | `doc/crossings.rst` | The short benches at the crossings of the supply, temperature and R and C ranges |
 | `signoff/pending` | Every row and part of the specification that is not met or not built yet |
 
