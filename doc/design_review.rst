@@ -41,7 +41,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Full scale read from codes near plus and minus half scale saturates at ss_cold, so every part under about 300 mVpp reads the same passing value.
      - Full scale comes from edge times. The gain comes from the edge spacing at plus and minus 100 mV and the step from tap arrival times at taps 0 and 62. No code is read.
-     - The tcltests fullscale-2.1 to fullscale-2.3 and posts-3.2 (a 280 mVpp part reads 280 mVpp, also through the post script on a log whose half-scale codes are 0 and 63). The planted slow-cell MIM fault is pending.
+     - The tcltests fullscale-2.1 to fullscale-2.3 and posts-3.2 (a 280 mVpp part reads 280 mVpp, also through the post script on a log whose half-scale codes are 0 and 63). The planted slow-cell MIM fault was dropped for CI time (DR-27), because this test covers the failing case.
    * - DR-7
      - moderate
      - The start-up figure compared the bias with its own final value, so a bias that never starts read 0%. The 1.62 V crossing could fall on the ramp's last point.
