@@ -35,7 +35,7 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 4.5 to 5.5 min
      - 2.3 GB (``vernier_steps``), 1.6 GB (``detector_offsets``)
      - 13 (three corners and 10 mismatch samples at tt)
-     - 60 to 70 min
+     - 55 to 70 min
      - 16
    * - vtc
      - 0.55 min
@@ -62,7 +62,7 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - about 110 min
      -
 
-One ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
+The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
 
 Device bypass
 -------------
@@ -95,6 +95,17 @@ Finer step
 ----------
 
 ``fullscale`` at tt with a five times smaller step argument (4 ps on the lines, 2 ps on the VTC, in a copy of the sources outside the repository) took 8.8 CPU minutes and read 309.23 mVpp, a step of 49.70 ps and cell delays of 158.77 and 109.07 ps, against 305.08 mVpp, 49.02 ps, 159.78 and 110.76 ps with the CI settings. The CI settings read the full scale 1.4% low.
+
+Whole CI run
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
+     - 47 min 4 s, 89.3 CPU minutes in all, of which ``signoff run``'s spec group took 2817 s of wall time; 179 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``. Other simulations of this project ran on cores 2 to 7 at the same time. A first attempt was stopped after 20 minutes, because ``make test`` then passed ``-j 6`` and so ran six simulations on the two cores.
 
 Design benches outside CI
 -------------------------

@@ -17,7 +17,7 @@ bias_core (beta multiplier, start-up) --> VTC discharge sources, line_bias (slow
 
 ## Results
 
-Every figure below comes from ngspice on the schematics of the blocks, from one `signoff run signoff/lanetimeadc.toml` on the current sources. No block is drawn yet, so nothing is extracted, and the real-number model is not built yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). `signoff run` ends in `SIGNOFF OPEN`, because the model and the encoder's bench and flow are still open (`signoff/pending`), so the design is not signed off.
+Every figure below comes from ngspice on the schematics of the blocks, from the `signoff run signoff/lanetimeadc.toml` of a clean-clone `.ci/run` on the current sources. No block is drawn yet, so nothing is extracted, and the real-number model is not built yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). `signoff run` ends in `SIGNOFF OPEN`, because the model and the encoder's bench and flow are still open (`signoff/pending`), so the design is not signed off.
 
 Ramp codes of the whole converter (`convert`, schematic), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -32,11 +32,11 @@ ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 56 60 63 63
 | Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | schematic |
 | Latest detector decision after the sampling edge | 30 ns | 9.78 ns (ff_hot) | 15.56 ns | 27.33 ns (ss_cold) | convert | schematic |
 | Supply power at 25 MS/s | 1.2 mW at tt | 0.893 mW (ss_cold) | 1.165 mW | 1.836 mW (ff_hot) | convert | schematic |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 305.3 mVpp (tt) | 305.3 mVpp | 337.3 mVpp (ss_cold) | fullscale | schematic |
-| DNL | 0.8 LSB | 0.020 LSB (ss_cold) | 0.042 LSB | 0.140 LSB (ff_hot) | linearity | schematic blocks |
-| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | | 0.756 LSB | | linearity | schematic blocks |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 305.1 mVpp (tt) | 305.1 mVpp | 337.2 mVpp (ss_cold) | fullscale | schematic |
+| DNL | 0.8 LSB | 0.020 LSB (ss_cold) | 0.043 LSB | 0.136 LSB (ff_hot) | linearity | schematic blocks |
+| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | | 0.750 LSB | | linearity | schematic blocks |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | schematic blocks |
-| INL | | 0.13 LSB (ss_cold) | 0.33 LSB | 0.88 LSB (ff_hot) | linearity | schematic blocks |
+| INL | | 0.13 LSB (ss_cold) | 0.33 LSB | 0.92 LSB (ff_hot) | linearity | schematic blocks |
 | VTC deviation from its best-fit line | 1% of range | 0.013% (ss_cold) | 0.15% | 0.70% (ff_hot) | vtc | schematic; the limit applies to the extracted VTC core, not drawn yet |
 | Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.98 mV | | offset | schematic; the limit applies to the extracted VTC core |
 | Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0006% (ff_hot) | startup | schematic |
@@ -48,7 +48,7 @@ ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 56 60 63 63
 | Model full scale against the transistors | 3% | | not built | | model | model |
 | Encoder testbench, reset test, slack and routing | | | not built | | encoder_sim, encoder_flow | |
 
-The stretch row for DNL under mismatch (0.5 LSB) is missed: 6 of the 10 samples read more than 0.5 LSB. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
+The stretch row for DNL under mismatch (0.5 LSB) is missed: 5 of the 10 samples read more than 0.5 LSB. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
 
 `convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget; a run without bypass gives codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`). `fullscale` and `linearity` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt (309.2 against 305.1 mVpp).
 
@@ -59,8 +59,8 @@ At the crossings of the specification's ranges (`doc/crossings.rst`) the full sc
 | Bench | Purpose | Runs in CI | CPU a run |
 |---|---|---|---|
 | convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
-| fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 3.5 min |
-| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 5 min |
+| fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 2.5 min |
+| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 4 min |
 | vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.5 min |
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
@@ -84,7 +84,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once.
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone took 47 minutes on 2 cores (`taskset -c 0,1`) and 89 CPU minutes.
 
 ## Documents
 
