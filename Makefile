@@ -81,7 +81,18 @@ signoff: build
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "Pending items (signoff/pending):"; cat signoff/pending; exit $$status
 
-layout model encoder:
+# Draw the VTC core and bias with Magic, then check and extract them
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(patsubst %,build/layout/%.mag,$(LAYOUT_CELLS))
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+model encoder:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
