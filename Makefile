@@ -18,7 +18,7 @@ endif
 
 all: build
 
-build: setup netlist rtl nodesets
+build: setup netlist layout rtl nodesets
 
 # Install packages the scripts use
 setup:
@@ -85,12 +85,20 @@ signoff: build
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(patsubst %,build/layout/%.mag,$(LAYOUT_CELLS))
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
+
+layout: $(patsubst %,build/layout/%.png,$(LAYOUT_CELLS))
 
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no layout for $*"; tail -20 build/layout/$*.log; exit 1; }
+
+build/layout/%.png: build/layout/%.mag scripts/gds_write.tcl scripts/layout_png.py
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) scripts/gds_write.tcl </dev/null > build/layout/$*.gds.log 2>&1 || { tail -20 build/layout/$*.gds.log; exit 1; }
+	@test -s build/layout/$*.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $(LAYERS) $@
 
 model encoder:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
