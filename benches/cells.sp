@@ -53,25 +53,61 @@ xlf5 tf5 vdd 0 pin_load
 xls1 ts1 vdd 0 pin_load
 xls5 ts5 vdd 0 pin_load
 
-.tran 5p 125n
+.save v(vdd) v(start) v(stop) v(f1) v(f2) v(f3) v(f5) v(s1) v(s2) v(s3) v(s5)
+.save @m.xf3.xmpre.msky130_fd_pr__pfet_01v8[id] @m.xf3.xmarm.msky130_fd_pr__nfet_01v8[id]
+.save @m.xf3.xmin.msky130_fd_pr__nfet_01v8[id] @m.xf3.xmsrc.msky130_fd_pr__nfet_01v8[id]
+.save @m.xs3.xmpre.msky130_fd_pr__pfet_01v8[id] @m.xs3.xmarm.msky130_fd_pr__nfet_01v8[id]
+.save @m.xs3.xmin.msky130_fd_pr__nfet_01v8[id] @m.xs3.xmsrc.msky130_fd_pr__nfet_01v8[id]
+
+.control
+set num_threads=1
+tran 5p 125n
+meas tran supply find v(vdd) at=10n
+let half = supply/2
 
 * VTC gain from the edge spacings at -100 and +100 mV, each from its own sampling edge
-.meas tran dt_neg trig v(start) val={vdd/2} td=60n rise=1 targ v(stop) val={vdd/2} td=60n rise=1
-.meas tran dt_pos trig v(start) val={vdd/2} td=100n rise=1 targ v(stop) val={vdd/2} td=100n rise=1
-.meas tran gain_ps_per_mv param='(dt_pos - dt_neg)*1e12/200'
+meas tran dt_neg trig v(start) val=$&half td=60n rise=1 targ v(stop) val=$&half td=60n rise=1
+meas tran dt_pos trig v(start) val=$&half td=100n rise=1 targ v(stop) val=$&half td=100n rise=1
+let gain_ps_per_mv = (dt_pos - dt_neg)*1e12/200
 
 * cell delays from cell 1 to cell 5 of the +100 mV conversion
-.meas tran at_f1 when v(f1)={vdd/2} rise=1 td=100n
-.meas tran at_f5 when v(f5)={vdd/2} rise=1 td=100n
-.meas tran at_s1 when v(s1)={vdd/2} rise=1 td=100n
-.meas tran at_s5 when v(s5)={vdd/2} rise=1 td=100n
-.meas tran fast_cell_ps param='(at_f5 - at_f1)*1e12/4'
-.meas tran slow_cell_ps param='(at_s5 - at_s1)*1e12/4'
-.meas tran step_ps param='slow_cell_ps - fast_cell_ps'
+meas tran at_f1 when v(f1)=$&half rise=1 td=100n
+meas tran at_f5 when v(f5)=$&half rise=1 td=100n
+meas tran at_s1 when v(s1)=$&half rise=1 td=100n
+meas tran at_s5 when v(s5)=$&half rise=1 td=100n
+let fast_cell_ps = (at_f5 - at_f1)*1e12/4
+let slow_cell_ps = (at_s5 - at_s1)*1e12/4
+let step_ps = slow_cell_ps - fast_cell_ps
 
 * share of a fast cell that does not scale with its MIM units
-.meas tran unstarved_ps param='2*fast_cell_ps - slow_cell_ps'
+let unstarved_ps = 2*fast_cell_ps - slow_cell_ps
 
 * full scale that this step and gain give, times 1.8 V/VDD
-.meas tran fs_norm_mv param='64*step_ps/gain_ps_per_mv*1.8/vdd'
+let fs_norm_mv = 64*step_ps/gain_ps_per_mv*1.8/supply
+echo "gain_ps_per_mv = $&gain_ps_per_mv"
+echo "fast_cell_ps = $&fast_cell_ps"
+echo "slow_cell_ps = $&slow_cell_ps"
+echo "step_ps = $&step_ps"
+echo "unstarved_ps = $&unstarved_ps"
+echo "fs_norm_mv = $&fs_norm_mv"
+
+* charges of cell 3's discharge, from 50 ps before its input edge to its output edge
+foreach cell f s
+  meas tran at_in when v({$cell}2)=$&half rise=1 td=100n
+  meas tran at_out when v({$cell}3)=$&half rise=1 td=100n
+  let from = at_in - 50p
+  meas tran q_node integ @m.x{$cell}3.xmarm.msky130_fd_pr__nfet_01v8[id] from=$&from to=$&at_out
+  meas tran q_reset integ @m.x{$cell}3.xmpre.msky130_fd_pr__pfet_01v8[id] from=$&from to=$&at_out
+  meas tran q_switch integ @m.x{$cell}3.xmin.msky130_fd_pr__nfet_01v8[id] from=$&from to=$&at_out
+  meas tran q_source integ @m.x{$cell}3.xmsrc.msky130_fd_pr__nfet_01v8[id] from=$&from to=$&at_out
+
+  * precharge current during the discharge, and the charge that fills the stack's internal nodes
+  let reset_pct = 100*abs(q_reset/q_node)
+  let internal_pct = 100*abs((q_switch - q_source)/q_node)
+  let q_node_fc = 1e15*abs(q_node)
+  echo "q_node_{$cell}_fc = $&q_node_fc"
+  echo "reset_charge_{$cell}_pct = $&reset_pct"
+  echo "internal_charge_{$cell}_pct = $&internal_pct"
+end
+.endc
 .end

@@ -273,6 +273,32 @@ Weakening the NMOS to pay for a larger PMOS moves the share of the trip level on
 
 A trip stage that removes the device thresholds from the trip level looks necessary. One form is an inverter that is auto-zeroed while the top plate is precharged and that is AC-coupled to the top plate, with a step from DIS on a second capacitor setting the trip level at a fixed fraction of VDD below the precharge level. That fraction tracks VDD at the corners (about 0.11 V lower at ss_cold and 0.11 V higher at ff_hot than at tt). A first trial of that form (two 3 x 3 um MIM units from the top plate, one 2.63 x 2.63 um unit from DIS, an inverter of W=0.42 L=1 and W=0.84 L=1, about 3 uA a half-cell while it is auto-zeroed) tripped and converted at tt, but its coupling step was too small (trip at 0.92 V) and the slow inverter lagged its own switching point by about 0.1 V at the trip. Before such a stage can land, the coupling step, the inverter's speed against its auto-zero current, and the matching of the two coupling capacitors (about 0.2% of ratio sigma is already 1.4 mV of trip level on a 0.69 V step) must be sized together. The offset row keeps its 5.97 mV until then.
 
+**The first output inverter, missed by the table above.** The table perturbed one device at a time and left out the PMOS of the first output inverter (MPB1). A second count switched off the threshold mismatch of chosen devices instead: the kit's models divide each device's threshold mismatch by the square root of its ``mult`` parameter, and nothing else in the model uses it, so a copy of the ``vtc_half`` netlist with ``mult=1e6`` on every other device leaves only the chosen ones varying. ``offset`` over 20 samples at tt, schematic (``signoff sim`` on a configuration kept outside the repository):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices left varying (both half-cells)
+     - Offset sigma (mV)
+   * - none
+     - 0.17
+   * - MPTRIP
+     - 3.64
+   * - MNTRIP
+     - 1.47
+   * - MNB1 and MPB1 (first output inverter, minimum size)
+     - 3.62
+   * - MNB2 and MPB2
+     - 0.16
+   * - MSRC
+     - 0.78
+   * - the switches (MSW, MBOT, MPRE, MDIS, MDUMP, MCAS, MNDIS, MPDIS)
+     - 1.22
+   * - all
+     - 5.97
+
+The first output inverter switches on the trip inverter's slow output, so its own threshold mismatch reaches the time of the edge. At W=1 L=0.5 (NMOS) and W=2 L=0.5 (PMOS), 16 times the minimum area, its share fell to 0.61 mV and the total to 4.53 mV, with the zero-input ramp 0.05 ns longer. Its gate loads only the trip inverter's output, not the top plate. MPTRIP at W=12 L=2 would take the total to 3.43 mV, but it lengthened the zero-input ramp by 3.1 ns at tt, which the latest decision at ss_cold cannot afford, and W=9 L=1.5 gave 3.59 mV for 1.2 ns. The output inverter alone was kept.
+
 Open
 ----
 
@@ -281,6 +307,82 @@ Open
 **Line current under mismatch.** Each line's current comes from a diode at the density of the starving sources (W = 0.43, L = 1) and a master mirror of one bias_core unit, so a line's current sigma is a few percent. Because the step is twice the slow line's share less the fast line's, such an error moves full scale but adds no DNL. ``linearity`` read a full scale from 293 to 335 mV over its 10 mismatch samples at tt, against 305 mV nominal (``signoff run``, before the line launch was shortened).
 
 **Full scale against supply at one process and temperature.** The design bench ``benches/cells.sp`` (a fast and a slow chain of seven cells on one line bias, read against the VTC at plus and minus 100 mV, outside CI) gives a full scale times 1.8 V/VDD of 397, 314 and 269 mVpp at tt and 27 C for 1.62, 1.8 and 1.98 V (``signoff sim`` on a configuration outside the repository with ``--at vdd=1.62,1.98``). The full scale should grow with VDD, so these should match. The starved node's slope at a fixed fraction of the supply rises by about 50% from 1.62 to 1.98 V, while the master current rises by about 11% (9.51 to 10.59 uA, the beta multiplier has no cascode) and the line bias diode by 8%. In a slow cell at mid-ramp the arming switch drops 0.35 V and the starving source has only 0.30 V across it at 1.62 V (0.50 V at 1.98 V), so the starving source works in triode and the switches, whose gates sit at VDD, set much of the current. At the three corners this supply dependence is partly offset by process and temperature, which is why the ``fullscale`` row is met there. The crossings of the specification's ranges (ff at 105 C and 1.62 V in particular) are expected to miss. A scratch chain outside the project with the arming switch moved to the foot (W = 8, full supply on its gate) cut the rise of the step over VDD from 1.62 to 1.98 V from the ideal by about half (step over VDD 34.2, 28.7 and 26.2 ps/V against 34.8, 26.9 and 22.6), but widened the spread between the corners (321, 357 and 289 mVpp estimated), and a wider starving source made both worse. The rest follows the restoring inverter, which trips with the starved node at 0.23 to 0.29 of VDD, well past mid-supply, because its delay after the mid-supply crossing (77, 62 and 54 ps at 1.62, 1.8 and 1.98 V) is as long as a fast cell's ramp. The cell needs a restoring stage that trips near a fixed fraction of VDD within a small part of the ramp.
+
+A second attempt changed one thing at a time in copies of the cell and line bias netlists and read ``benches/cells.sp`` at tt for 1.62, 1.8 and 1.98 V (``signoff sim ... --at vdd=1.62,1.8,1.98``, schematic). The full scale times 1.8 V/VDD should read the same at all three supplies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 1.62 V (mVpp)
+     - 1.8 V (mVpp)
+     - 1.98 V (mVpp)
+     - Step at 1.62 / 1.98 V (ps)
+   * - none
+     - 397.4
+     - 314.4
+     - 269.0
+     - 59.3 / 46.4
+   * - starving source W=24 with the line diode doubled (same current, lower overdrive)
+     - 338.2
+     - 262.8
+     - 218.5
+     - 50.5 / 37.7
+   * - arming and input switches W=8
+     - 347.6
+     - 290.5
+     - 261.5
+     - 51.9 / 45.1
+   * - arming and input switches W=16
+     - 347.3
+     - 296.9
+     - 269.1
+     - 51.8 / 46.4
+   * - restoring inverter PMOS W=6
+     - 372.5
+     - 293.7
+     - 250.0
+     - 55.6 / 43.1
+   * - switches W=8 and restoring PMOS W=6
+     - 329.4
+     - 274.2
+     - 245.3
+     - 49.2 / 42.3
+   * - TUNE at VDD/2 instead of 0.9 V
+     - 398.7
+     - 314.4
+     - 267.1
+     - 59.5 / 46.1
+
+Wider switches take out about a third of the slope and nothing else comes close. The step should rise by about 16% from 1.62 to 1.98 V (the supply ratio less the 5% rise of the master current), and at best it falls by 10%. The remaining slope is in the cell's timing itself.
+
+**Charge drawn into the starving stack.** ``benches/cells.sp`` now also integrates, for the third fast and the third slow cell of the +100 mV conversion, the current of each stack device from 50 ps before the input edge to the output edge. The charge that passes the input switch beyond what the starving source sinks fills the stack's internal nodes, and it is drawn from the starved node. Against the charge that leaves the starved node in that window (``signoff sim`` on a configuration outside the repository, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Starved-node charge, fast / slow cell (fC)
+     - Internal-node share, fast / slow cell
+     - Precharge current's share
+   * - tt
+     - 36.6 / 60.5
+     - 28.8% / 19.8%
+     - below 0.001%
+   * - ss_cold
+     - 41.5 / 71.5
+     - 13.3% / 9.4%
+     - below 0.001%
+   * - ff_hot
+     - 34.6 / 54.6
+     - 39.4% / 27.7%
+     - 0.019% / 0.015%
+
+The plan allows 1%. Between edges the starving source (W=12 L=1) sits with its drain at 0 V, deep in triode, and at the input edge its drain rises to its running voltage, so the channel charge of a 12 um2 gate moves onto the starved node. That charge follows the source's overdrive, not the MIM or VDD, which explains much of the corner and supply spread of the step. The line reset is clean: the precharge device passes almost nothing during a discharge.
+
+A scratch copy with the starving source at W=6 L=0.5 (same W/L, a quarter of the gate area) cut the internal-node share to 4.7%, 0.4% and 7.4% at tt, ss_cold and ff_hot, and the supply spread at tt to 445.5 and 330.0 mVpp at 1.62 and 1.98 V (1.35 to 1, against 1.48), but the cells ran 19% slower at tt and the corners read 368, 417 and 416 mVpp, so the full scale would need recentring. A cell whose starving source stays saturated between edges, or whose internal node is held at its running voltage, is the next design step.
+
+Two more scratch runs on the same bench at tt separate the source from the restoring stage. With the starving source replaced by an ideal saturated 380 uA sink, the step read 58.25, 58.55 and 60.8 ps at 1.62, 1.8 and 1.98 V, so even a perfect current gives an effective swing of about 1.1 V at every supply instead of a fixed fraction of VDD: the restoring inverter's output crosses mid-supply when the starved node is near VDD less a constant, as a PMOS threshold would set it. A regenerative pull-down on the starved node (an NMOS gated by OUT, in series with one gated by ARM so that the precharge is not fought) left the full scale at 403, 318 and 273 mVpp. A restoring stage whose switching point is a fixed fraction of VDD for a ramp input, together with a starving source that stays saturated between edges, is what the next cell needs.
 
 The same bench reads 314, 338 and 367 mVpp at tt, ss_cold and ff_hot, where ``fullscale`` reads 305, 337 and 335 mVpp. The chain measures cells 1 to 5 on a line bias with 16 cells, and ``fullscale`` the mean over 62 cells of full lines, so at ff_hot the step changes along a full line, which also shows in the INL of 0.88 LSB there.
 
