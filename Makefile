@@ -14,7 +14,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all setup build netlist rtl nodesets vernier typ corners test test-scripts signoff layout model encoder sweeps clean
+.PHONY: all setup build netlist rtl nodesets vernier typ corners test test-scripts signoff layout pictures model encoder sweeps clean
 
 all: build
 
@@ -100,7 +100,16 @@ build/layout/%.png: build/layout/%.mag scripts/gds_write.tcl scripts/layout_png.
 	@test -s build/layout/$*.gds || { echo "Magic wrote no GDS for $*"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/$*.gds $(LAYERS) $@
 
-model encoder:
+# Copy the layout pictures into the documents
+pictures: layout
+	@mkdir -p doc/figures
+	cp $(patsubst %,build/layout/%.png,$(LAYOUT_CELLS)) doc/figures/
+
+# Place and route the encoder, then print its slack, routing, area and power
+encoder:
+	tclsh scripts/encoder_flow.tcl build/encoder
+
+model:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 clean:
