@@ -101,7 +101,7 @@ proc mos_geometry {kind w l nf} {
 
 # Floorplan constants
 set track_pitch 120
-set joiner_x {VSS 200 VDD 400 OUTB 600 TRIP 800 DISB 1000 TOP 1200 BOT 1400}
+set joiner_x {VSS 200 VDD 400 OUTB 600 DISB 1000 BOT 1400}
 set port_x 100
 set row_x 1700
 
@@ -111,10 +111,13 @@ set row_x 1700
 # The first row holds the trip and output stages with MPRE, which share TOP
 # and the buffer nets. The second holds the switches, with MCAS at its right
 # end, nearest the discharge source.
+# TOP takes the channel edges and meets no TRIP track over the same span, so
+# that the Miller coupling across the trip inverter stays small. The second
+# row has no TOP track, and MDIS drops through to the one below.
 set rows {
     {
-        {OUT VSS VDD TOP TRIP OUTB}
-        {PRE_B TOP TRIP OUTB}
+        {OUT VSS VDD OUTB TRIP TOP}
+        {PRE_B TRIP OUTB TOP}
         {
             MPB2   pfet_01v8     {VDD OUT}     OUTB
             MNB2   nfet_01v8     {VSS OUT}     OUTB
@@ -126,7 +129,7 @@ set rows {
         }
     }
     {
-        {VIN VSS SRC BOT VDD TOP CAS DISB}
+        {VIN VSS SRC BOT VDD CAS DISB}
         {SMP DIS DISB VCN}
         {
             MSW    nfet_01v8     {VIN BOT}     SMP
@@ -143,6 +146,7 @@ set rows {
 # Place each row with every device's lowest layer on one line
 set tracks {}
 set placed {}
+set outlines {}
 set row_end 0
 set y 300
 set row_index 0
@@ -166,6 +170,7 @@ foreach row $rows {
         set geometry [mos_geometry $kind $w $l $nf]
         set row_top [expr {max($row_top, $cy + [lindex $area 3])}]
         lappend placed [list $row_index $kind $nets $gate $nf $cx $cy $fixed $geometry]
+        dict set outlines $name [list [expr {$cx + [lindex $fixed 0]}] [expr {$cx + [lindex $fixed 2]}]]
     }
     set row_end [expr {max($row_end, $cursor)}]
     set y [expr {$row_top + 200}]
@@ -199,14 +204,18 @@ foreach device $placed {
     set pitch [dict get $geometry pitch]
     set rail [expr {[string match nfet* $kind] ? "VSS" : "VDD"}]
 
-    # Drop each stripe to its track
+    # Drop each stripe to its track, or to the gate track of the row below
     for {set index 0} {$index <= $nf} {incr index} {
         set net [lindex $nets $index]
         set x [expr {$cx + int(($index - $nf / 2.0) * $pitch)}]
-        set y [track $row lower $net]
+        set key [list $row lower $net]
+        if {![dict exists $tracks $key]} {
+            set key [list [expr {$row - 1}] upper $net]
+        }
+        set y [dict get $tracks $key]
         rect metal1 [expr {$x - 23}] [expr {$y - 32}] [expr {$x + 23}] [expr {$cy + [dict get $geometry top]}]
         via1 $x $y
-        reach [list $row lower $net] $x
+        reach $key $x
     }
 
     # Join the gate contacts and raise them to their track
@@ -232,16 +241,32 @@ foreach device $placed {
     }
 }
 
+# Join the two TRIP tracks in the gap between MNB1 and MPTRIP, which keeps
+# TRIP short and off the joiner columns
+set trip_x [expr {([lindex [dict get $outlines MNB1] 1] + [lindex [dict get $outlines MPTRIP] 0]) / 2}]
+set trip_low [track 0 lower TRIP]
+set trip_high [track 0 upper TRIP]
+rect metal1 [expr {$trip_x - 23}] [expr {$trip_low - 32}] [expr {$trip_x + 23}] [expr {$trip_high + 32}]
+via1 $trip_x $trip_low
+via1 $trip_x $trip_high
+reach [list 0 lower TRIP] $trip_x
+reach [list 0 upper TRIP] $trip_x
+
 # Capacitor array of ten units in a symmetric block of two rows of five,
-# ringed by dummy units with both plates on VSS. The active units share one
-# bottom-plate sheet. The ring stands 1.2 um off that sheet, so that every
-# mimcap clears the other net's metal3 by the 1.34 um of capm.11. The array's
-# right end lies over the resistors, which use no metal above metal2.
+# ringed by dummy units with both plates on VSS. Each row of active units
+# forms one bottom-plate strip, and the rows meet only at the left end, so
+# that no bottom-plate metal3 lies under the top-plate wiring. The ring stands
+# 1.2 um off the active metal3, so that every mimcap clears the other net's
+# metal3 by the 1.34 um of capm.11. The array's right end lies over the
+# resistors, which use no metal above metal2.
 set cap_size [um $cap_unit]
 set half [expr {$cap_size / 2}]
 set columns 5
 set unit_pitch_x [expr {$cap_size + 360}]
-set unit_pitch_y [expr {$cap_size + 280}]
+
+# Leave 2.4 um between the rows, so that the top-plate bar runs 1 um clear of
+# both bottom-plate strips
+set unit_pitch_y [expr {$cap_size + 560}]
 set array_span [expr {($columns - 1) * $unit_pitch_x}]
 set array_x 3200
 set array_y [expr {$upper_top + 1500}]
@@ -253,7 +278,23 @@ set ring_gap 240
 set ring_x [expr {2 * $m3_half_x + $ring_gap}]
 set ring_y [expr {2 * $m3_half_y + $ring_gap}]
 
-lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w $cap_unit l $cap_unit] unit_cell unit_fixed
+# Cut the top-plate contact down to a 0.35 um square at the unit's upper
+# edge, 0.73 um left of its origin. Extraction counts metal4 over the bottom
+# plate as wiring even inside the mimcap, so the full contact added about
+# 1.3 fF a unit to C_S. Units above the bar are flipped to face it.
+set plate_x -146
+set plate_y 225
+set plate_half 35
+lassign [make_cell sky130_fd_pr__cap_mim_m3_1 w $cap_unit l $cap_unit ccov 13] unit_cell unit_fixed
+load $unit_cell
+snap internal
+box values [expr {$plate_x - 34}] -260 [expr {$plate_x + 34}] [expr {$plate_y - 35}]
+erase mimcc
+paint mimcap
+box values [expr {$plate_x - 35}] -261 [expr {$plate_x + 35}] [expr {$plate_y - 35}]
+erase metal4
+load vtc_half
+snap internal
 
 set active {}
 for {set column 0} {$column < $columns} {incr column} {
@@ -263,6 +304,7 @@ for {set column 0} {$column < $columns} {incr column} {
 }
 set left [expr {$array_x - $ring_x}]
 set right [expr {$array_x + $array_span + $ring_x}]
+set bar_y [expr {$array_y + $unit_pitch_y / 2}]
 set bottom [expr {$array_y - $ring_y}]
 set top [expr {$array_y + $unit_pitch_y + $ring_y}]
 set dummies {}
@@ -277,24 +319,27 @@ foreach y [list $array_y [expr {$array_y + $unit_pitch_y}]] {
     lappend dummies [list $left $y] [list $right $y]
 }
 
+proc facing {y} {
+    return [expr {$y < $::bar_y ? 1 : -1}]
+}
 foreach unit [concat $active $dummies] {
     lassign $unit x y
-    put $unit_cell $x $y
+    put $unit_cell $x $y [expr {[facing $y] > 0 ? 0 : "v"}]
 }
 
-# Join the active bottom plates into one sheet
+# Join the two bottom-plate strips at the left end only
 set sheet_x1 [expr {$array_x - $m3_half_x}]
-set sheet_x2 [expr {$array_x + $array_span + $m3_half_x}]
-set sheet_y1 [expr {$array_y - $m3_half_y}]
-set sheet_y2 [expr {$array_y + $unit_pitch_y + $m3_half_y}]
-rect metal3 $sheet_x1 $sheet_y1 $sheet_x2 $sheet_y2
+rect metal3 $sheet_x1 $array_y [expr {$sheet_x1 + 160}] [expr {$array_y + $unit_pitch_y}]
 
-# Join the dummy bottom plates into one ring
+# Join the dummy bottom plates into one ring. The lower side leaves a slot
+# right of the last column, where the top plates leave the array.
+set exit_x [expr {$array_x + $array_span + $ring_x / 2}]
 set ring_x1 [expr {$left - $m3_half_x}]
 set ring_x2 [expr {$right + $m3_half_x}]
 set ring_y1 [expr {$bottom - $m3_half_y}]
 set ring_y2 [expr {$top + $m3_half_y}]
-rect metal3 $ring_x1 $ring_y1 $ring_x2 [expr {$bottom + $m3_half_y}]
+rect metal3 $ring_x1 $ring_y1 [expr {$exit_x - $ring_gap / 2}] [expr {$bottom + $m3_half_y}]
+rect metal3 [expr {$exit_x + $ring_gap / 2}] $ring_y1 $ring_x2 [expr {$bottom + $m3_half_y}]
 rect metal3 $ring_x1 [expr {$top - $m3_half_y}] $ring_x2 $ring_y2
 rect metal3 $ring_x1 $ring_y1 [expr {$left + $m3_half_x}] $ring_y2
 rect metal3 [expr {$right - $m3_half_x}] $ring_y1 $ring_x2 $ring_y2
@@ -302,25 +347,36 @@ rect metal3 [expr {$right - $m3_half_x}] $ring_y1 $ring_x2 $ring_y2
 # Tie each dummy top plate to its own bottom-plate contact
 foreach unit $dummies {
     lassign $unit x y
-    rect metal4 $x [expr {$y - 100}] [expr {$x + $half + 100}] [expr {$y + 100}]
+    set contact_y [expr {$y + [facing $y] * $plate_y}]
+    rect metal4 [expr {$x + $plate_x - $plate_half}] [expr {$contact_y - $plate_half}] [expr {$x + $half + 100}] [expr {$contact_y + $plate_half}]
 }
 
-# Join the top plates with a metal4 bar between the rows and one stub a plate
-set bar_y [expr {$array_y + $unit_pitch_y / 2}]
-set top_x [dict get $joiner_x TOP]
-rect metal4 [expr {$top_x - 40}] [expr {$bar_y - 40}] [expr {$array_x + $array_span}] [expr {$bar_y + 40}]
+# Join the top plates with a narrow metal4 bar between the rows, over bare
+# field, and a stub from each plate's contact
+rect metal4 [expr {$array_x + $plate_x - 40}] [expr {$bar_y - 40}] [expr {$exit_x + 40}] [expr {$bar_y + 40}]
 foreach unit $active {
     lassign $unit x y
-    set stub_x [expr {$x - $half}]
-    rect metal4 $stub_x [expr {$y - $half + 40}] [expr {$stub_x + 300}] [expr {$y + $half - 40}]
-    rect metal4 $stub_x [expr {min($y, $bar_y)}] [expr {$stub_x + 300}] [expr {max($y, $bar_y)}]
+    set stub_x [expr {$x + $plate_x}]
+    set contact_y [expr {$y + [facing $y] * $plate_y}]
+    rect metal4 [expr {$stub_x - $plate_half}] [expr {min($contact_y, $bar_y)}] [expr {$stub_x + $plate_half}] [expr {max($contact_y, $bar_y)}]
 }
 
-# Take the top plates down to metal1 outside the ring
-rect metal3 [expr {$top_x - 60}] [expr {$bar_y - 60}] [expr {$top_x + 60}] [expr {$bar_y + 60}]
-via3 $top_x $bar_y
-via2 $top_x $bar_y
-via1 $top_x $bar_y
+# Take the top plates out through the ring's slot and down on metal4 right of
+# the rows, away from TRIP and the rails, to the TOP tracks
+set top_x [expr {$row_end + 40}]
+set jog_y [expr {($upper_top + $ring_y1) / 2}]
+rect metal4 [expr {$exit_x - 40}] [expr {$jog_y - 40}] [expr {$exit_x + 40}] $bar_y
+rect metal4 [expr {$top_x - 40}] [expr {$jog_y - 40}] [expr {$exit_x + 40}] [expr {$jog_y + 40}]
+set top_keys {{0 lower TOP} {0 upper TOP}}
+set top_low [dict get $tracks [lindex $top_keys 0]]
+rect metal4 [expr {$top_x - 40}] [expr {$top_low - 40}] [expr {$top_x + 40}] $jog_y
+foreach key $top_keys {
+    set y [dict get $tracks $key]
+    rect metal3 [expr {$top_x - 60}] [expr {$y - 60}] [expr {$top_x + 60}] [expr {$y + 60}]
+    via3 $top_x $y
+    via2 $top_x $y
+    reach $key $top_x
+}
 
 # Take the bottom plates out on metal2 under the ring
 set bot_x [dict get $joiner_x BOT]
@@ -347,7 +403,7 @@ foreach {net x} $joiner_x {
     }
     switch $net {
         VSS {lappend stops $tab_y}
-        TOP - BOT {lappend stops $bar_y}
+        BOT {lappend stops $bar_y}
     }
     set stops [lsort -integer $stops]
     rect metal1 [expr {$x - 28}] [expr {[lindex $stops 0] - 32}] [expr {$x + 28}] [expr {[lindex $stops end] + 32}]
