@@ -90,6 +90,9 @@ PYTHON_EXE ?= python3
 
 layout: $(patsubst %,build/layout/%.png,$(LAYOUT_CELLS))
 
+# Keep the drawn cells, which make would otherwise delete as intermediates of the pictures
+.SECONDARY: $(patsubst %,build/layout/%.mag,$(LAYOUT_CELLS))
+
 build/layout/%.mag: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
