@@ -112,8 +112,10 @@ pictures: layout
 encoder:
 	tclsh scripts/encoder_flow.tcl build/encoder
 
-model:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
+# Fit the model at tt and print its spectrum figures
+model: build
+	signoff sim $(CONFIG) model --corner tt
+	@grep -hE '^(sndr_db|tone_min_code|tone_max_code|noise_mv|fs_error_pct) = ' build/signoff/lanetimeadc.sim.model/spec/model/tt/command.log
 
 clean:
 	rm -rf build

@@ -55,11 +55,35 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 3, and 3 more for the planted fault ``startup_open``
      - 0.4 min
      - 1
+   * - model (``vtc``, ``vernier_steps``, ``detector_offsets``, ``.noise`` of one half-cell, Icarus on 4096 samples, SNDR)
+     - 4.6 to 5.2 min
+     - 2.3 GB (``vernier_steps``)
+     - 3, and 3 more for the planted fault ``model_mid_source_wide`` (sndr is a three-corner row)
+     - about 30 min
+     - 16
+   * - encoder_sim (Icarus)
+     - 1 s
+     - below 0.1 GB
+     - 1, and 1 more for the planted fault ``encoder_bit2_tap``
+     - below 0.1 min
+     - 1
+   * - encoder_flow (stock ORFS flow, route 31 s, and three OpenSTA sessions)
+     - 1.6 to 2.1 min
+     - 0.6 GB
+     - 1
+     - 2 min
+     - 6
+   * - bias_core, vtc_clock and vtc_half configurations (DRC, LVS, extraction and one row each; vtc_half's layout fault)
+     - 11, 10 and 44 s of CPU for each whole ``signoff run``
+     - 0.4 GB
+     - 3 configurations, and the fault's DRC and LVS rerun
+     - about 1.5 min
+     - 1, 1 and 2
    * - Total
      -
      -
      -
-     - about 110 min
+     - about 140 min by these upper figures
      -
 
 The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.

@@ -299,6 +299,19 @@ A trip stage that removes the device thresholds from the trip level looks necess
 
 The first output inverter switches on the trip inverter's slow output, so its own threshold mismatch reaches the time of the edge. At W=1 L=0.5 (NMOS) and W=2 L=0.5 (PMOS), 16 times the minimum area, its share fell to 0.61 mV and the total to 4.53 mV, with the zero-input ramp 0.05 ns longer. Its gate loads only the trip inverter's output, not the top plate. MPTRIP at W=12 L=2 would take the total to 3.43 mV, but it lengthened the zero-input ramp by 3.1 ns at tt, which the latest decision at ss_cold cannot afford, and W=9 L=1.5 gave 3.59 mV for 1.2 ns. The output inverter alone was kept.
 
+Drawn VTC core
+--------------
+
+``vtc_half``, ``vtc_clock`` and ``bias_core`` are drawn by the Magic scripts in ``layout/``, and the converter's benches simulate their extracted netlists (capacitance only). Each block passes DRC and LVS in its own configuration (``signoff/vtc_half.toml``, ``vtc_clock.toml``, ``bias_core.toml``).
+
+**Top-plate wiring of the first drawing.** The first ``vtc_half`` layout put the bottom plates on one metal3 sheet under the whole array, ran the top-plate metal4 straps over it, and routed TOP beside TRIP to the left edge. Extraction then added 17.9 fF from TOP to BOT (on top of the MIM units, so C_S rose by 9% and with it the VTC gain), 16 fF from TOP to the rails, and 3.9 fF from TOP to TRIP, which the trip inverter's gain multiplies like a Miller capacitance. At tt the zero-input ramp grew from 6.32 to 8.73 ns, the gain from 10.37 to 11.31 ps/mV, and the full scale fell to 277 mVpp, below its 288 mVpp limit. At ss_cold the ramp reached 15.6 ns, and ``convert`` read 223 late decisions.
+
+The redrawn array has one bottom-plate strip a row, joined at one end, with the top-plate bar over bare field between the rows, and TOP leaves the array on its own side, away from TRIP. Each unit's top contact was cut to a 0.35 um square at the edge that faces the bar, because Magic counts the metal4 over the contact as wiring to the unit's own bottom plate. TOP to BOT is now 3.4 fF, TOP to TRIP 0.50 fF, and the zero-input ramp 7.55 ns at tt, with the gain 1.9% above the schematic's. Removing every wiring capacitance of the block in a copy of the deck gives back the schematic's ramp, and removing only the top plate's leaves 6.88 ns, so TRIP and the output inverter's nets carry the rest.
+
+**Latest decision at ss_cold.** With the drawn core, ``convert`` at ss_cold reads a latest decision of 30.39 ns and four late decisions, against 28.66 ns with the schematic ``vtc_half`` and the other two blocks extracted (``signoff sim`` of ``convert`` at ss_cold, extracted blocks, KLU with bypass). The extracted top plate and trip nets lengthen the zero-input ramp at ss_cold from 11.4 to 13.5 ns. A weaker trip NMOS (L=3 and L=4) lengthened the ramp further, because its gate adds to the top plate. The pedestal must come down by about a nanosecond at ss_cold, from the trip stage and the clock phases, before ``convert_corners`` is met again there.
+
+**Drawn cells deleted by make.** ``make layout`` writes each block's picture from its GDS, which comes from the block's ``.mag``. Make treated the ``.mag`` files as intermediates of the pictures and deleted them, so a clean build had no layouts for sign-off. They are now marked secondary in the Makefile.
+
 Open
 ----
 
