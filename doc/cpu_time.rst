@@ -115,6 +115,26 @@ Device bypass
 
 Without bypass ``convert`` took 13.8 CPU minutes at tt, run alone, against about 11.7 with bypass.
 
+The table above is the schematic core. The drawn core (``vtc_half``, ``vtc_clock`` and ``bias_core`` extracted) was compared at the two extremes with ``signoff sim`` on a copy of the sources outside the repository whose ``convert.sp`` has ``.options klu`` only:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes with bypass
+     - Codes without bypass
+     - Latest decision with and without (ns)
+   * - ss_cold
+     - 0 0 0 0 0 0 0 7 15 23 31 38 46 53 60 63 (4 late decisions)
+     - 0 0 63 4 0 8 0 6 0 17 24 33 40 48 55 63 (75 errors)
+     - 30.39 and 30.85
+   * - ff_hot
+     - 0 1 6 11 16 21 26 31 36 41 46 51 55 61 63 63
+     - 0 0 5 11 16 20 26 31 36 41 46 51 55 61 63 63
+     - 11.05 and 11.50
+
+At ff_hot the two runs agree within one code and 0.45 ns. At ss_cold, where the lines finish after their 30 ns window, they do not, so the comparison stays open there (``signoff/pending``, key ``bypass_check``).
+
 Finer step
 ----------
 
@@ -128,8 +148,10 @@ Whole CI run
 
    * - Run
      - Wall time
-   * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && time HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``
-     - 47 min 4 s, 89.3 CPU minutes in all, of which ``signoff run``'s spec group took 2817 s of wall time; 179 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``. Other simulations of this project ran on cores 2 to 7 at the same time. A first attempt was stopped after 20 minutes, because ``make test`` then passed ``-j 6`` and so ran six simulations on the two cores.
+   * - ``rm -rf ../ci-clone && git clone -q . ../ci-clone && cd ../ci-clone && HOME=$(mktemp -d) /usr/bin/time taskset -c 0,1 bash .ci/run`` (sources of the landing before this one)
+     - 47 min 4 s, 89.3 CPU minutes in all; 179 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``.
+   * - The same on this landing's sources with the model fault in CI
+     - 81 min 13 s, 146.5 CPU minutes (8683 s user, 107 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` spent 3966 s of wall time on its spec group and 853 s on its faults, and ended in ``SIGNOFF FAIL``, because ``startup_open`` patched only the schematic of ``bias_core``, which the converter now simulates from its layout. The fault now patches the drawing script too, and the model fault (three model runs, about 15 CPU minutes) left CI, which brings the estimate to about 131 CPU minutes.
 
 Design benches outside CI
 -------------------------

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - serious
      - Block runs that launched START and STOP together measured stages past mid-scale with their detector already fired, so the model's full scale came out about 40% high.
      - Tap buffers isolate the timing node. Stage steps are taken with START leading at every stage.
-     - ``vernier_steps`` (part of ``fullscale`` and ``linearity``) launches with START leading by 4 ns, so START leads at every stage. The first cut's comparison with a 1.6 ns lead is in ``doc/design_notes.rst``. The model comparison (``model_agreement``) is pending.
+     - ``vernier_steps`` (part of ``fullscale`` and ``linearity``) launches with START leading by 4 ns, so START leads at every stage. The first cut's comparison with a 1.6 ns lead is in ``doc/design_notes.rst``. The ``model`` bench fits its model to the same launch, and ``model_agreement`` reads 0.06% at tt.
    * - DR-3
      - serious
      - The offset budget left out the top-plate parasitic charge and the trip inverter referred through (C_S + Cp)/C_S, so the sum reached 6.1 to 6.9 mV.
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - The unstarved share of the mid-scale delay does not track the bias, so the zero-input code drifted by 1 to 10 LSB across corners.
      - A matched chain of the same unstarved stages in the START path cancels that share.
-     - ``fullscale`` prints ``zero_code`` at every corner: 31.6, 31.0 and 33.5 at tt, ss_cold and ff_hot (``signoff/pending``, key ``midscale``, for ff_hot). The model's lowest and highest tone codes are pending.
+     - ``fullscale`` prints ``zero_code`` at every corner: 31.6, 31.0 and 33.5 at tt, ss_cold and ff_hot (``signoff/pending``, key ``midscale``, for ff_hot). The ``model`` bench prints the tone's lowest and highest codes: 2 and 60 at tt and ss_cold, 4 and 62 at ff_hot.
    * - DR-9
      - moderate
      - The MIM model moves the edge term as well as the area term, so different capacitor shapes do not hold their ratio.
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Cell mismatch accumulates along the line into INL, so 7% of parts fell below 31 dB in a 200-part estimate.
      - Stage-step sigma of at most 6.5 ps. The model bench will report the SNDR of each linearity mismatch sample.
-     - The ``dnl_mismatch`` row over 10 samples at tt (worst 0.750 LSB). The model bench is pending.
+     - The ``dnl_mismatch`` row over 10 samples at tt. The ``model`` bench's SNDR on each of the 10 mismatch sets is not run yet (``signoff/pending``, key ``sweeps``).
    * - DR-11
      - serious
      - At ss_cold with the 130% input that makes STOP latest, the plan's figures leave almost none of the 30 ns decision window; a decision at 34 ns gives the right code with the delay-free RTL encoder while the real encoder would register a wrong one at 40 ns (also review case R2-1 below).
      - Faster cells (160 and 111 ps at tt), a mid-scale of four nine-unit cells and one two-unit cell against five fast cells, and every decision later than 30 ns after CLK falls counts as an error.
-     - ``convert`` at tt, ss_cold and ff_hot: ``errors`` counts late decisions, and ``t_last_ns`` prints the latest one. The encoder flow's input-delay constraint is not built yet.
+     - ``convert`` at tt, ss_cold and ff_hot: ``errors`` counts late decisions, and ``t_last_ns`` prints the latest one. ``encoder_flow`` constrains ``therm[62:0]`` to arrive 30 ns after the falling edge. With the drawn VTC core the latest decision at ss_cold reads 30.39 ns, so ``convert_corners`` is open there (``signoff/pending``).
    * - DR-12
      - serious
      - The first build did not land: its CI run passed the 120-minute limit, and a 10 ps step argument runs several times slower than 0.1 ns on the lines.
@@ -121,12 +121,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Device bypass moved the step by a third at ff_hot.
      - A bench keeps bypass only where a run without it gives the same codes within 1 and the latest decision within 0.5 ns.
-     - The comparison in ``doc/cpu_time.rst``: without bypass the codes move by at most one and the latest decision by at most 0.15 ns at every corner.
+     - The comparison in ``doc/cpu_time.rst``: on the schematic core, without bypass the codes move by at most one and the latest decision by at most 0.15 ns at every corner. On the drawn core at ss_cold, where the latest decision is already past 30 ns, a run without bypass read 75 errors against 4 with it, so the condition fails there (``signoff/pending``, key ``bypass_check``).
    * - DR-23
      - moderate
      - The offset sigma read 5.97 mV against 6 mV on the schematic, and extraction adds top-plate capacitance.
-     - The trip stage gets the area for about 4.5 mV. Not met: larger trip devices slowed the ramp as much as they gained, and a standard-threshold PMOS lengthened the pedestal (``doc/design_notes.rst``, ``signoff/pending``).
-     - ``offset_sigma`` at 20 samples (5.98 mV); the 200-sample run of ``make sweeps`` reads 6.03 mV (``doc/sweeps.rst``).
+     - The first output inverter, whose threshold mismatch over the slow trip edge gave 3.6 mV, is 16 times the minimum area, which brought the schematic to 4.53 mV over 20 samples without lengthening the ramp (``doc/design_notes.rst``).
+     - ``offset_sigma`` at 20 samples on the drawn core (4.22 mV); the 200-sample run of ``make sweeps`` reads 5.22 mV on the drawn core (``doc/sweeps.rst``).
    * - DR-24
      - moderate
      - Whole-converter runs in parallel needed 38 GB.
@@ -171,4 +171,4 @@ A second reading of the plan and the specification, again without simulation, fo
      - serious
      - At ss_cold with the 130% input that makes STOP latest, the plan's own figures leave almost none of the 30 ns decision window. A detector deciding at 34 ns still gives the right code in ``convert``, whose RTL encoder has no gate delay, while the encoder flow given its 10 ns passes on a short input path. Together they need 42 ns, so the real encoder can register a wrong code at 40 ns while every row passes.
      - ``convert`` times every detector's decision in every sample and counts each one later than 30 ns after the sampling edge, or never made, as an error, at every corner. The encoder flow must constrain ``therm[62:0]`` with the same 30 ns maximum input delay from the falling clock edge.
-     - The ``convert_typical`` and ``convert_corners`` rows, through ``errors`` and the printed ``late_decisions`` and ``t_last_ns``. The tcltests ramp_codes-5.1 to 6.5 and posts-4.5 to 4.9. The encoder flow and its input-delay constraint are not built yet (``signoff/pending``).
+     - The ``convert_typical`` and ``convert_corners`` rows, through ``errors`` and the printed ``late_decisions`` and ``t_last_ns``. The tcltests ramp_codes-5.1 to 6.5 and posts-4.5 to 4.9. ``encoder_flow`` (``flow/encoder/constraint.sdc``) sets the 30 ns input delay from the falling edge, and its slow setup slack reads 1.68 ns.

@@ -4,7 +4,7 @@ lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wea
 
 The full scale is 320 mVpp differential at 1.8 V around a 0.5 V input common mode, and it grows in proportion to VDD. The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
 
-The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process, supply and temperature.
+The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process and temperature.
 
 ```
 VINP --1k--+                                    +--> START --> 5 fast cells -----------------> slow line (63 two-unit cells) --TAP--> D
@@ -15,44 +15,61 @@ CLK, line ends --> line_reset --> ARM (precharges every cell once both lines hav
 bias_core (beta multiplier, start-up) --> VTC discharge sources, line_bias (slow, TUNE_S), line_bias (fast, TUNE_F)
 ```
 
+The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and every converter bench simulates their extracted netlists (capacitance only). The delay cells, line biases, line reset and detectors are still simulated from their schematics.
+
+![vtc_half layout](doc/figures/vtc_half.png)
+
+`vtc_half` (46.2 x 57.2 um): the ten C_S units in a common-centroid block inside a ring of dummy units, the discharge source's 16 fingers along the right edge beside its degeneration resistors, so that the two mirrored half-cells put their sources side by side. `vtc_clock` and `bias_core` are in `doc/figures/`. `make pictures` writes these pictures from the drawn cells (`scripts/layout_png.py`).
+
 ## Results
 
-Every figure below comes from ngspice on the schematics of the blocks, from the `signoff run signoff/lanetimeadc.toml` of a clean-clone `.ci/run` on the current sources. No block is drawn yet, so nothing is extracted, and the real-number model is not built yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). `signoff run` ends in `SIGNOFF OPEN`, because the model and the encoder's bench and flow are still open (`signoff/pending`), so the design is not signed off.
+Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN`, because `convert_corners` misses at ss_cold and other items are open (`signoff/pending`), so the design is not signed off.
 
-Ramp codes of the whole converter (`convert`, schematic), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
+Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
 ```
-tt       0 0 0 4 10 16 22 28 34 40 46 51 57 63 63 63
-ss_cold  0 0 0 0 5 11 18 25 31 37 43 49 55 60 63 63
-ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 56 60 63 63
+tt       0 0 0 4 10 16 22 28 35 41 47 53 59 63 63 63
+ss_cold  0 0 0 0 0 0 0 7 15 23 31 38 46 53 60 63   (4 late decisions)
+ff_hot   0 1 6 11 16 21 26 31 36 41 46 51 55 61 63 63
 ```
 
 | Parameter | Limit | Min | Typ (tt) | Max | Run | Source |
 |---|---|---|---|---|---|---|
-| Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | schematic |
-| Latest detector decision after the sampling edge | 30 ns | 9.78 ns (ff_hot) | 15.56 ns | 27.33 ns (ss_cold) | convert | schematic |
-| Supply power at 25 MS/s | 1.2 mW at tt | 0.893 mW (ss_cold) | 1.165 mW | 1.836 mW (ff_hot) | convert | schematic |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 305.1 mVpp (tt) | 305.1 mVpp | 337.2 mVpp (ss_cold) | fullscale | schematic |
-| DNL | 0.8 LSB | 0.020 LSB (ss_cold) | 0.043 LSB | 0.136 LSB (ff_hot) | linearity | schematic blocks |
-| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | | 0.750 LSB | | linearity | schematic blocks |
-| Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | schematic blocks |
-| INL | | 0.13 LSB (ss_cold) | 0.33 LSB | 0.92 LSB (ff_hot) | linearity | schematic blocks |
-| VTC deviation from its best-fit line | 1% of range | 0.013% (ss_cold) | 0.15% | 0.70% (ff_hot) | vtc | schematic; the limit applies to the extracted VTC core, not drawn yet |
-| Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.98 mV | | offset | schematic; the limit applies to the extracted VTC core |
-| Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0006% (ff_hot) | startup | schematic |
-| VTC gain | | 5.10 ps/mV (ff_hot) | 10.28 ps/mV | 18.97 ps/mV (ss_cold) | fullscale | schematic |
-| Vernier step | | 29.4 ps (ff_hot) | 49.1 ps | 90.0 ps (ss_cold) | fullscale | schematic |
-| Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 160 and 111 ps | 276 and 186 ps (ss_cold) | fullscale | schematic |
-| Zero-input code (32 ideal) | | 31.0 (ss_cold) | 31.6 | 33.5 (ff_hot) | fullscale | schematic |
-| SNDR, 5.902 MHz at -1 dBFS | 31 dB | | not built | | model | model |
-| Model full scale against the transistors | 3% | | not built | | model | model |
-| Encoder testbench, reset test, slack and routing | | | not built | | encoder_sim, encoder_flow | |
+| Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 (tt, ff_hot) | 0 | 4 (ss_cold, misses) | convert | extracted |
+| Latest detector decision after the sampling edge | 30 ns | 11.05 ns (ff_hot) | 17.61 ns | 30.39 ns (ss_cold, misses) | convert | extracted |
+| Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW (ss_cold) | 1.174 mW | 1.861 mW (ff_hot) | convert | extracted |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 298.2 mVpp (tt) | 298.2 mVpp | 329.4 mVpp (ss_cold) | fullscale | extracted |
+| VTC deviation from its best-fit line | 1% of range | 0.006% (ss_cold) | 0.094% | 0.59% (ff_hot) | vtc | extracted, as the specification judges it |
+| Input-referred offset sigma, 20 samples | 6 mV at tt | | 4.22 mV | | offset | extracted, as the specification judges it |
+| Input-referred offset sigma, 200 samples | | | 5.22 mV | | offset, `make sweeps` | extracted |
+| DNL | 0.8 LSB | 0.017 LSB (ss_cold) | 0.038 LSB | 0.119 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.422 LSB | | 0.733 LSB | linearity | extracted core, schematic lines |
+| Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
+| INL | | 0.12 LSB (ss_cold) | 0.33 LSB | 0.83 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.13 dB (ff_hot) | 35.33 dB | 36.01 dB (ss_cold) | model | model fitted to block runs |
+| Model full scale against the transistors' | 3% at tt | | 0.06% | | model | model against block runs |
+| Input-referred noise, estimate from .noise | | 0.68 mV rms (ss_cold) | 0.83 mV rms | 1.01 mV rms (ff_hot) | model | extracted core, .noise estimate |
+| Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0011% (ff_hot) | startup | extracted |
+| VTC gain | | 5.20 ps/mV (ff_hot) | 10.54 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
+| Zero-input ramp (CLK fall to START at zero input) | | 4.29 ns (ff_hot) | 7.55 ns | 13.54 ns (ss_cold) | vtc | extracted |
+| Vernier step | | 29.4 ps (ff_hot) | 49.1 ps | 91.4 ps (ss_cold) | fullscale | schematic lines |
+| Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 160 and 111 ps | 279 and 187 ps (ss_cold) | fullscale | schematic lines |
+| Zero-input code (32 ideal) | | 31.0 (ss_cold) | 31.6 | 33.5 (ff_hot) | fullscale | extracted core, schematic lines |
+| Encoder setup and hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | | 1.68 and 0.62 ns | | encoder_flow | routed, extracted |
+| Encoder setup and hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | | 7.84 and 0.19 ns | | encoder_flow | routed, extracted |
+| Encoder route violations, cell area, power at 25 MHz | 0 | | 0, 1660 um2, 0.035 mW | | encoder_flow | routed; power vectorless at tt |
+| Encoder testbench failures and unknown outputs after reset | 0 | | 0 and 0 | | encoder_sim | RTL in Icarus |
+| Area: vtc_half, vtc_clock, bias_core | | | 2643.1, 116.9 and 2761.0 um2 | | `signoff/vtc_half.toml` and the others | drawn |
 
-The stretch row for DNL under mismatch (0.5 LSB) is missed: 5 of the 10 samples read more than 0.5 LSB. The planted start-up fault (`tests/faults/startup_open.patch`) reads a settle error of 100% at every corner, so `bias_startup` fails under it as it must.
+At ss_cold the drawn core misses: its extracted top-plate and trip nets lengthen the zero-input ramp from 11.4 to 13.5 ns, so the last detectors decide after the 30 ns that leave the encoder its input path (`doc/design_notes.rst`, drawn VTC core). With the schematic `vtc_half` the same run reads 28.66 ns and no error.
 
-`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget; a run without bypass gives codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`). `fullscale` and `linearity` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt (309.2 against 305.1 mVpp).
+The stretch rows read 0.733 LSB for DNL under mismatch (9 of the 10 samples above 0.5 LSB, missed) and 35.33 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn too wide) read 28.18 dB of SNDR at tt in a run outside CI and is kept out of CI for its CPU time (`signoff/pending`).
 
-At the crossings of the specification's ranges (`doc/crossings.rst`) the full scale misses its limits (263 to 516 mVpp), because the step of the delay cells follows the supply more than the VTC gain does. The three sign-off corners meet the row, but the cells still need a fix there (`signoff/pending`, `crossings`).
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the schematic core a run without bypass gave codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`), but on the drawn core at ss_cold a run without bypass read 75 errors where the bypass run reads 4, so the two disagree wherever the timing is out of margin. `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt.
+
+`model_agreement` compares the model's full scale with a transistor full scale taken from the same block runs, so it checks how the model is built rather than the blocks themselves (`signoff/pending`, `model_reference`). The noise figure is an estimate from a `.noise` run of one half-cell (discharge current noise over the ramp, and kT/C of the top-plate reset and the bottom-plate sample), without line jitter or detector noise.
+
+At the crossings of the specification's ranges (`doc/crossings.rst`) the full scale misses its limits, because the step of the delay cells follows the supply more than the VTC gain does. Two recorded attempts found the causes in the cells (`doc/design_notes.rst`, full scale against supply), and they stay open in `signoff/pending`.
 
 ## Testbenches
 
@@ -60,12 +77,16 @@ At the crossings of the specification's ranges (`doc/crossings.rst`) the full sc
 |---|---|---|---|
 | convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
 | fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 2.5 min |
-| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 4 min |
+| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 5 min |
+| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 5 min |
 | vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.5 min |
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
+| encoder_sim | Self-checking encoder testbench in Icarus: all 64 codes, the bubbles the tree absorbs, reset with no unknown output | once, and the logic fault | 1 s |
+| encoder_flow | Stock ORFS flow on the encoder (sky130hd), timed at slow and fast Liberty with a 5% derate: setup and hold slack, route violations, area, power | once | 2 min |
+| half, clock, bias | One row on each drawn block alone, in `signoff/vtc_half.toml`, `vtc_clock.toml` and `bias_core.toml`, beside DRC, LVS and extraction | tt, ss_cold, ff_hot | 12 s, 4 s, 1 s |
 | detector | One detector through its tap buffers, lead swept to 0.01 ps from its threshold (design bench, outside CI) | | 1.5 min |
-| cells | Seven fast and seven slow cells on one line bias against the VTC: cell delays, step, unstarved share, full scale at any corner or supply (design bench, outside CI) | | 0.4 min |
+| cells | Seven fast and seven slow cells on one line bias against the VTC: cell delays, step, unstarved share, full scale, the precharge and internal-node charge of a discharge, at any corner or supply (design bench, outside CI) | | 0.4 min |
 
 The design benches run through `signoff sim` on a copy of `signoff/lanetimeadc.toml` kept outside the repository, with a `[[bench]]` entry for the deck added.
 
@@ -73,7 +94,7 @@ The design benches run through `signoff sim` on a copy of `signoff/lanetimeadc.t
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (`ivlng`), xschem, Icarus Verilog, Tcl 8.6 with tcltest, and the sign-off command `signoff`, which the project needs and does not contain. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice 45 with its Icarus bridge (`ivlng`), xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, OpenROAD with the ORFS flow under `$FLOW_HOME`, Tcl 8.6 with tcltest, and the sign-off command `signoff`, which the project needs and does not contain. `signoff run` ends with one verdict line, and only a last line of `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
 Two commands do all the set-up on a fresh machine:
 
@@ -82,9 +103,9 @@ make typ     # the whole converter at tt, 27 C, 1.8 V: prints the 16 ramp codes
 make test    # builds from source, runs the Tcl tests and signoff run, prints signoff/pending
 ```
 
-`make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
+`make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone took 47 minutes on 2 cores (`taskset -c 0,1`) and 89 CPU minutes.
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. The first clean-clone `.ci/run` of these sources on 2 cores (`taskset -c 0,1`) took 81 minutes and 146.5 CPU minutes, and failed only because the start-up fault then patched the schematic of a block that the converter simulates from its layout; the fault now patches both, and the model fault left CI (`doc/cpu_time.rst`).
 
 ## Documents
 
@@ -101,9 +122,9 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 
 | Block | Kind | Ports |
 |---|---|---|
-| bias_core | xschem | VDD VSS VBN VBP VCN |
-| vtc_clock | xschem | VDD VSS CLK PRE_B SMP DIS |
-| vtc_half | xschem | VDD VSS VIN PRE_B SMP DIS VBN VCN OUT |
+| bias_core | xschem, drawn (`layout/bias_core.tcl`) | VDD VSS VBN VBP VCN |
+| vtc_clock | xschem, drawn (`layout/vtc_clock.tcl`) | VDD VSS CLK PRE_B SMP DIS |
+| vtc_half | xschem, drawn (`layout/vtc_half.tcl`) | VDD VSS VIN PRE_B SMP DIS VBN VCN OUT |
 | delay_cell, delay_cell_slow, delay_cell_mid | xschem | VDD VSS IN OUT TAP VBN ARM |
 | line_bias | xschem | VDD VSS VBN_IN TUNE VBN |
 | line_reset | xschem | VDD VSS CLK END_S END_F ARM |
@@ -111,9 +132,12 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 | vtc | SPICE | VDD VSS VINP VINN CLK VBN VCN START STOP |
 | vernier | SPICE, written by `scripts/vernier_netlist.tcl` | VDD VSS START STOP CLK VBN TUNE_S TUNE_F T0 ... T62 |
 | lanetimeadc | SPICE | VDD VSS VINP VINN CLK TUNE_S TUNE_F T0 ... T62 |
-| encoder | SystemVerilog | clk rst_n therm[62:0] code[5:0] |
+| encoder | SystemVerilog, flow in `flow/encoder/` | clk rst_n therm[62:0] code[5:0] |
+| lanetimeadc_model | SystemVerilog real-number model (`model/`) | vinp vinn clk rst_n code[5:0] |
 
 Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm. Each pin steers a trim current against half the supply, so at 0.9 V each line runs at the middle of its range, and a later calibration can move either line about 15% either way. A higher TUNE speeds its line.
+
+The encoder's flow assumes that rst_n is released from the rising clock edge (2 ns input delay). Released at the sampling edge instead, its removal check would fail, so the logic that drives rst_n must keep to the rising edge.
 
 ## References
 
