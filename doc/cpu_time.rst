@@ -152,6 +152,8 @@ Whole CI run
      - 47 min 4 s, 89.3 CPU minutes in all; 179 tcltests passed, 0 failed, and ``signoff run`` ended in ``SIGNOFF OPEN``.
    * - The same on this landing's sources with the model fault in CI
      - 81 min 13 s, 146.5 CPU minutes (8683 s user, 107 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` spent 3966 s of wall time on its spec group and 853 s on its faults, and ended in ``SIGNOFF FAIL``, because ``startup_open`` patched only the schematic of ``bias_core``, which the converter now simulates from its layout. The fault now patches the drawing script too, and the model fault (three model runs, about 15 CPU minutes) left CI, which brings the estimate to about 131 CPU minutes.
+   * - The same on this landing's final sources (start-up fault on the drawn bias_core, model fault out of CI)
+     - 69 min 44 s, 137.2 CPU minutes (8117 s user, 114 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``convert_corners`` open, at ss_cold), with all three planted faults caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. This is under the 140 CPU minutes allowed and over the 110 aimed at.
 
 Design benches outside CI
 -------------------------

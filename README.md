@@ -105,7 +105,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. The first clean-clone `.ci/run` of these sources on 2 cores (`taskset -c 0,1`) took 81 minutes and 146.5 CPU minutes, and failed only because the start-up fault then patched the schematic of a block that the converter simulates from its layout; the fault now patches both, and the model fault left CI (`doc/cpu_time.rst`).
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 69 minutes 44 seconds on 2 cores (`taskset -c 0,1`) and 137 CPU minutes, and passed with `SIGNOFF OPEN` (`doc/cpu_time.rst`).
 
 ## Documents
 
