@@ -14,7 +14,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(shell mktemp -d)
 endif
 
-.PHONY: all setup build netlist rtl nodesets vernier typ corners test test-scripts signoff layout pictures model encoder sweeps clean
+.PHONY: all setup build netlist rtl nodesets vernier typ corners test test-scripts signoff layout pictures model encoder sweeps plots clean
 
 all: build
 
@@ -116,6 +116,24 @@ encoder:
 model: build
 	signoff sim $(CONFIG) model --corner tt
 	@grep -hE '^(sndr_db|tone_min_code|tone_max_code|noise_mv|fs_error_pct) = ' build/signoff/lanetimeadc.sim.model/spec/model/tt/command.log
+
+# Datasheet plots from a finished signoff run
+PLOT_RUN ?= build/signoff/lanetimeadc/spec
+PLOT_OUT := build/plots
+PLOTS := vtc linearity spectrum fullscale
+
+plots:
+	@command -v gnuplot >/dev/null || \
+		{ apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	rm -rf $(PLOT_OUT)
+	tclsh scripts/plot_data.tcl $(PLOT_RUN) $(PLOT_OUT)
+	@for plot in $(PLOTS); do \
+		echo "gnuplot scripts/plots/$$plot.gp"; \
+		gnuplot -e "dir='$(PLOT_OUT)'" scripts/plots/$$plot.gp || exit 1; \
+		test -s $(PLOT_OUT)/$$plot.png || { echo "gnuplot wrote no $$plot.png"; exit 1; }; \
+	done
+	@mkdir -p doc/figures
+	cp $(patsubst %,$(PLOT_OUT)/%.png,$(PLOTS)) doc/figures/
 
 clean:
 	rm -rf build

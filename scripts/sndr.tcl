@@ -80,3 +80,81 @@ proc sndr {codes bin} {
     }
     return [expr {10.0 * log10($signal / $rest)}]
 }
+
+# Transform REAL and IMAGINARY parts in place (radix 2) and return both
+proc fft {real imaginary} {
+    set count [llength $real]
+
+    # Reorder by bit-reversed index
+    set reversed 0
+    for {set index 1} {$index < $count} {incr index} {
+        set bit [expr {$count >> 1}]
+        while {$reversed & $bit} {
+            set reversed [expr {$reversed ^ $bit}]
+            set bit [expr {$bit >> 1}]
+        }
+        set reversed [expr {$reversed ^ $bit}]
+        if {$index < $reversed} {
+            set swap [lindex $real $index]
+            lset real $index [lindex $real $reversed]
+            lset real $reversed $swap
+            set swap [lindex $imaginary $index]
+            lset imaginary $index [lindex $imaginary $reversed]
+            lset imaginary $reversed $swap
+        }
+    }
+
+    # Combine butterflies of doubling size
+    for {set size 2} {$size <= $count} {set size [expr {2 * $size}]} {
+        set half [expr {$size / 2}]
+        set step [expr {-2.0 * acos(-1.0) / $size}]
+        for {set offset 0} {$offset < $half} {incr offset} {
+            set twiddle_real [expr {cos($step * $offset)}]
+            set twiddle_imaginary [expr {sin($step * $offset)}]
+            for {set top $offset} {$top < $count} {incr top $size} {
+                set bottom [expr {$top + $half}]
+                set bottom_real [lindex $real $bottom]
+                set bottom_imaginary [lindex $imaginary $bottom]
+                set product_real [expr {$twiddle_real * $bottom_real - $twiddle_imaginary * $bottom_imaginary}]
+                set product_imaginary [expr {$twiddle_real * $bottom_imaginary + $twiddle_imaginary * $bottom_real}]
+                set top_real [lindex $real $top]
+                set top_imaginary [lindex $imaginary $top]
+                lset real $bottom [expr {$top_real - $product_real}]
+                lset imaginary $bottom [expr {$top_imaginary - $product_imaginary}]
+                lset real $top [expr {$top_real + $product_real}]
+                lset imaginary $top [expr {$top_imaginary + $product_imaginary}]
+            }
+        }
+    }
+    return [list $real $imaginary]
+}
+
+# Return the level (dBFS) of bins 1 to N/2 of a code record, DC removed.
+# 0 dBFS is a sine of FULL_SCALE codes peak to peak (64 codes spans the
+# whole 6-bit range), so a coherent tone reads its own amplitude. Bins
+# below -200 dBFS are written as -200 to keep exact zeros plottable.
+proc spectrum {codes {full_scale 64}} {
+    set count [llength $codes]
+    if {$count < 16 || ($count & ($count - 1)) != 0} {
+        error "spectrum: record has $count samples, expected a power of 2 of at least 16"
+    }
+    set values {}
+    foreach code $codes {
+        lappend values [require_number "spectrum: sample" $code]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set values [lmap value $values {expr {$value - $mean}}]
+
+    lassign [fft $values [lrepeat $count 0.0]] real imaginary
+    set peak [expr {$full_scale / 2.0}]
+    set levels {}
+    for {set bin 1} {$bin <= $count / 2} {incr bin} {
+        set magnitude [expr {hypot([lindex $real $bin], [lindex $imaginary $bin])}]
+
+        # Take the Nyquist bin once, since it has no mirror
+        set scale [expr {$bin == $count / 2 ? $count : $count / 2.0}]
+        set amplitude [expr {$magnitude / $scale / $peak}]
+        lappend levels [expr {$amplitude > 1e-10 ? 20.0 * log10($amplitude) : -200.0}]
+    }
+    return $levels
+}

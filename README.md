@@ -105,6 +105,8 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
 
+`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 3323abd (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
+
 A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 69 minutes 44 seconds on 2 cores (`taskset -c 0,1`) and 137 CPU minutes, and passed with `SIGNOFF OPEN` (`doc/cpu_time.rst`).
 
 ## Documents
