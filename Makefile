@@ -70,6 +70,9 @@ corners: build
 # Longer records
 sweeps: build
 	signoff sim $(CONFIG) offset --corner tt --samples 200 --out build/signoff/sweeps
+	signoff sim $(CONFIG) model --corner tt --samples 10 --out build/signoff/sweeps_model
+	@for run in build/signoff/sweeps_model/spec/model/tt*; do \
+		echo "$$(basename $$run) $$(grep -h '^sndr_db = ' $$run/command.log)"; done
 
 # Project tests and sign-off
 test: build test-scripts signoff

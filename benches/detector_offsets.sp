@@ -124,8 +124,9 @@ end
 save vdd
 
 * Bisect all 63 leads at once, low leaving Q low and high setting it. The bracket
-* is in whole fs and 204.8 ps wide, so its 12 halvings stay integers that
-* alterparam takes exactly. A last run at the midpoints reads the pins.
+* is in whole fs and 204.8 ps wide, so its 9 halvings stay integers that
+* alterparam takes exactly, and the last bracket is 0.4 ps wide. A last run at
+* the midpoints reads the pins.
 let center = -30000
 let low = unitvec(63) * (center - 102400)
 let high = unitvec(63) * (center + 102400)
@@ -134,7 +135,7 @@ let cleared = unitvec(63) * 0
 let offsets = unitvec(63) * 0
 let half = unitvec(1) * 0
 let undecided = 0
-let steps = 13
+let steps = 10
 let step = 0
 while step < steps
 

@@ -85,6 +85,17 @@ module encoder_tb;
             mismatch($sformatf("0 (reset %s)", moment));
     endtask
 
+    // Check the code at every clock edge while reset stays asserted, then release it
+    task automatic hold_reset(input int edges);
+        repeat (edges) begin
+            @(clk);
+            #1;
+            expect_reset("held");
+        end
+        @(posedge clk);
+        #5 rst_n = 1'b1;
+    endtask
+
     // Watch every clock edge once reset has been asserted
     always @(clk)
         if (watching) begin
@@ -102,13 +113,7 @@ module encoder_tb;
         watching = 1'b1;
 
         // Hold reset over three clock cycles with a full input
-        repeat (6) begin
-            @(clk);
-            #1;
-            expect_reset("held");
-        end
-        @(posedge clk);
-        #5 rst_n = 1'b1;
+        hold_reset(6);
         $display("encoder_tb: reset checked");
 
         // Sweep every valid code up and back down
@@ -161,13 +166,7 @@ module encoder_tb;
         #7 rst_n = 1'b0;
         #1;
         expect_reset("in mid-cycle");
-        repeat (4) begin
-            @(clk);
-            #1;
-            expect_reset("held");
-        end
-        @(posedge clk);
-        #5 rst_n = 1'b1;
+        hold_reset(4);
         apply(thermometer(63));
         expect_code(63);
         $display("encoder_tb: second reset checked");

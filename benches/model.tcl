@@ -36,16 +36,10 @@ if {[catch {
     }
 
     # Simulate the VTC curve, the line steps and the detector offsets
-    set curve [run_block model vtc]
-    set steps [run_block model vernier_steps]
-    set detectors [run_block model detector_offsets]
-
-    set vin [figure_list $curve vin 17]
-    set dt [figure_list $curve dt 17]
-    set start_delays [figure_list $steps ts 63]
-    set stop_delays [figure_list $steps tf 63]
-    set offsets [figure_list $detectors off 63]
-    set edges [code_edges $vin $dt $start_delays $stop_delays $offsets]
+    set edges [linearity_blocks model]
+    foreach name {curve steps vin dt start_delays stop_delays offsets} {
+        set $name [dict get $edges $name]
+    }
     set model_fs_mv [dict get $edges fs_mv]
 
     # Estimate the input-referred noise from a half-cell .noise run over the ramp time

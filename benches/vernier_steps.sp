@@ -109,6 +109,10 @@ while k < 63
   save v(xv.ts$&k) v(xv.tf$&k)
   let k = k + 1
 end
+
+* End the run once both last taps are past mid-supply, because the lines of a
+* fast corner finish in half the 33 ns that ss_cold needs
+stop when v(xv.ts62) > 1.2 when v(xv.tf62) > 1.2
 run
 
 * measure after the run, each tap from its own launch edge

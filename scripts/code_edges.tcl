@@ -166,3 +166,31 @@ proc code_edges {vin dt start_delays stop_delays offsets} {
         missing_code_list $missing \
         fs_mv [expr {64.0 * $lsb}]]
 }
+
+# Read the VTC curve, line delays and detector offsets from their block runs and
+# return the code edges with those inputs beside them
+proc block_edges {curve steps detectors} {
+    set inputs [dict create \
+        vin [figure_list $curve vin 17] \
+        dt [figure_list $curve dt 17] \
+        start_delays [figure_list $steps ts 63] \
+        stop_delays [figure_list $steps tf 63] \
+        offsets [figure_list $detectors off 63]]
+    set result [code_edges {*}[dict values $inputs]]
+    foreach name {slow_cell_ps fast_cell_ps step_ps} {
+        dict set result $name [figure $steps $name]
+    }
+    return [dict merge $result $inputs]
+}
+
+# Simulate the three blocks of the static transfer and return their code edges,
+# with the VTC and line figures under curve and steps (needs spice_run.tcl)
+proc linearity_blocks {tag} {
+    set curve [run_block $tag vtc]
+    set steps [run_block $tag vernier_steps]
+    set detectors [run_block $tag detector_offsets]
+    set result [block_edges $curve $steps $detectors]
+    dict set result curve $curve
+    dict set result steps $steps
+    return $result
+}

@@ -243,4 +243,44 @@ test code_edges-8.4 {the linearity bench stops outside signoff} -setup {
     array set env $saved
 } -result {1 {} {linearity: SIGNOFF_DIR is not set; run this bench through signoff}}
 
+# Write ideal block figures as their benches print them
+proc ideal_blocks {} {
+    lassign [ideal_stages] start stop offsets
+    set curve [dict create]
+    for {set k 0} {$k < 17} {incr k} {
+        dict set curve vin_$k [expr {-200.0 + 25.0 * $k}]
+        dict set curve dt_$k [expr {-2000.0 + 250.0 * $k}]
+    }
+    set steps [dict create slow_cell_ps 150.0 fast_cell_ps 100.0 step_ps 50.0]
+    set detectors [dict create]
+    for {set k 0} {$k < 63} {incr k} {
+        dict set steps ts_$k [lindex $start $k]
+        dict set steps tf_$k [lindex $stop $k]
+        dict set detectors off_$k [lindex $offsets $k]
+    }
+    return [list $curve $steps $detectors]
+}
+
+test code_edges-9.1 {block figures give the ideal transfer and keep their inputs} -body {
+    set result [block_edges {*}[ideal_blocks]]
+    list {*}[summary $result] [dict get $result step_ps] [llength [dict get $result offsets]] \
+        [lindex [dict get $result vin] end] [lindex [dict get $result start_delays] 1]
+} -match near -result {5 320 0 0 0 50 63 200 300}
+
+test code_edges-9.2 {a detector offset moved in the block figures moves its edge} -body {
+    lassign [ideal_blocks] curve steps detectors
+    dict set detectors off_10 20.0
+    lindex [dict get [block_edges $curve $steps $detectors] edges] 10
+} -match near -result {-103}
+
+test code_edges-9.3 {a line log without its step fails} -body {
+    lassign [ideal_blocks] curve steps detectors
+    block_edges $curve [dict remove $steps step_ps] $detectors
+} -returnCodes error -result {figure step_ps is missing}
+
+test code_edges-9.4 {a VTC log short of its last point fails} -body {
+    lassign [ideal_blocks] curve steps detectors
+    block_edges [dict remove $curve dt_16] $steps $detectors
+} -returnCodes error -result {figure dt_16 is missing}
+
 cleanupTests

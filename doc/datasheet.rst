@@ -1,0 +1,328 @@
+lanetimeadc datasheet
+=====================
+
+lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wearable ultrasound patch, on SKY130 at transistor level. Each input side is bottom-plate sampled on its own MIM capacitor and its top plate is discharged by a degenerated, cascoded current source until an inverter trips. The two trip edges (START from VINP, STOP from VINN) are spaced in proportion to the differential input. A 63-stage Vernier delay line with one StrongARM phase detector per stage turns that spacing into a thermometer code, and a mux-based encoder registers the 6-bit code on the next falling clock edge. One beta-multiplier current sets both the VTC and the delay cells, so the code gain tracks process and temperature.
+
+The design is not signed off. ``signoff run`` ends in ``SIGNOFF OPEN``, and the items still open are listed in ``signoff/pending`` and at the end of this document.
+
+Pins
+----
+
+The analog macro ``lanetimeadc`` (``spice/lanetimeadc.spice``) and the encoder (``rtl/encoder.sv``) are two views that you connect through T[62:0].
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - VDD, VSS
+     - lanetimeadc
+     - supply
+     - 1.62 V to 1.98 V
+   * - VINP, VINN
+     - lanetimeadc
+     - analog input
+     - Differential input around 0.5 V common mode. Each side samples onto its own C_S through an NMOS switch, so drive each pin from a source of 1 kOhm or less.
+   * - CLK
+     - lanetimeadc, encoder (clk)
+     - digital input
+     - 25 MHz, 50% duty cycle. The falling edge is the sampling instant.
+   * - TUNE_S, TUNE_F
+     - lanetimeadc
+     - analog input
+     - Line trim of the slow and the fast line, each fed through 10 kOhm. Hold both at 0.9 V (see below).
+   * - T0 ... T62
+     - lanetimeadc
+     - digital output
+     - Thermometer code, one detector a bit. T[k] is 1 when START leads STOP at stage k. Each bit holds until its detector decides again in the next conversion.
+   * - rst_n
+     - encoder
+     - digital input
+     - Asynchronous active-low reset of the code register. Release it from the rising clock edge.
+   * - code[5:0]
+     - encoder
+     - digital output
+     - Output code, registered on the falling edge of clk one cycle after the sample.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Sample rate (CLK)
+     -
+     - 25 MS/s
+     -
+   * - Input common mode
+     -
+     - 0.5 V
+     -
+   * - Differential full scale
+     -
+     - 320 mVpp times VDD/1.8 V
+     -
+   * - Source impedance of each input
+     -
+     - 1 kOhm
+     -
+   * - TUNE_S and TUNE_F, each through 10 kOhm
+     -
+     - 0.9 V
+     -
+
+The corners of the results below are tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
+
+Timing of a conversion
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after CLK falls
+     - Event
+   * - 0 ns
+     - The top-plate precharge opens (the sampling instant), the input switches open, the bottom plates go to VSS and the discharge sources turn on.
+   * - 7.55 ns at tt (4.29 to 13.54 ns over the corners)
+     - At zero input both top plates reach the trip level. A larger VINP gives an earlier START and a higher code.
+   * - up to 17.61 ns at tt (11.05 to 30.39 ns over the corners)
+     - The edges run down the lines, and the last detector decides. Every decision must come within 30 ns, which leaves the encoder 10 ns for its input path and setup.
+   * - 20 ns
+     - CLK rises. The top plates precharge to VDD and the bottom plates track the input. The falling edges launched by the VTC reset the lines behind the rising ones.
+   * - 40 ns
+     - CLK falls. The encoder registers code[5:0] from T[62:0], and the next sample is taken.
+
+The decision times come from ``convert`` with the drawn VTC core and bias extracted. At ss_cold the latest decision misses its 30 ns (see the open items).
+
+Results
+-------
+
+Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on these sources unless its run says otherwise. In the source column, "extracted" means that ``vtc_half``, ``vtc_clock`` and ``bias_core`` are simulated from their extracted layouts (capacitance only) and the delay cells, line biases, line reset and detectors from their schematics. "Model" is the real-number model fitted to block runs at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+     - Source
+   * - Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns)
+     - 0
+     - 0
+     - 4 (missed)
+     - 0
+     - convert
+     - extracted
+   * - Latest detector decision after CLK falls
+     - 30 ns
+     - 17.61 ns
+     - 30.39 ns (missed)
+     - 11.05 ns
+     - convert
+     - extracted
+   * - Supply power at 25 MS/s
+     - 1.2 mW at tt
+     - 1.174 mW
+     - 0.895 mW
+     - 1.861 mW
+     - convert
+     - extracted
+   * - Full scale times 1.8 V/VDD
+     - 288 to 352 mVpp
+     - 298.2 mVpp
+     - 329.4 mVpp
+     - 328.7 mVpp
+     - fullscale
+     - extracted
+   * - VTC deviation from its best-fit line, of the delay range
+     - 1%
+     - 0.094%
+     - 0.006%
+     - 0.59%
+     - vtc
+     - extracted
+   * - VTC gain
+     -
+     - 10.54 ps/mV
+     - 19.74 ps/mV
+     - 5.20 ps/mV
+     - fullscale
+     - extracted
+   * - Input-referred offset sigma, untrimmed, 20 samples
+     - 6 mV at tt
+     - 4.22 mV
+     -
+     -
+     - offset
+     - extracted
+   * - Input-referred offset sigma, 200 samples
+     -
+     - 5.22 mV
+     -
+     -
+     - offset (``make sweeps``)
+     - extracted
+   * - DNL, largest magnitude
+     - 0.8 LSB
+     - 0.038 LSB
+     - 0.017 LSB
+     - 0.119 LSB
+     - linearity
+     - extracted
+   * - DNL, worst of 10 mismatch samples
+     - 0.8 LSB
+     - 0.733 LSB
+     -
+     -
+     - linearity
+     - extracted
+   * - Missing codes, corners and 10 mismatch samples at tt
+     - 0
+     - 0
+     - 0
+     - 0
+     - linearity
+     - extracted
+   * - INL, largest magnitude
+     -
+     - 0.33 LSB
+     - 0.12 LSB
+     - 0.83 LSB
+     - linearity
+     - extracted
+   * - SNDR, 5.902 MHz at -1 dBFS, 4096 samples
+     - 31 dB
+     - 35.33 dB
+     - 36.01 dB
+     - 34.13 dB
+     - model
+     - model
+   * - Model full scale against the transistors'
+     - 3% at tt
+     - 0.06%
+     -
+     -
+     - model
+     - model against block runs
+   * - Input-referred noise (estimate from .noise)
+     -
+     - 0.83 mV rms
+     - 0.68 mV rms
+     - 1.01 mV rms
+     - model
+     - extracted, .noise estimate
+   * - Bias error 2 us after a 10 us supply ramp crosses 1.62 V
+     - 1%
+     - 0%
+     - 0%
+     - 0.0011%
+     - startup
+     - extracted
+   * - Zero-input code (32 ideal)
+     -
+     - 31.6
+     - 31.0
+     - 33.5
+     - fullscale
+     - extracted
+   * - Vernier step
+     -
+     - 49.1 ps
+     - 91.4 ps
+     - 29.4 ps
+     - fullscale
+     - schematic lines
+   * - Encoder setup and hold slack, slow and fast Liberty, 5% derate
+     - 0 ns
+     - 1.68 and 0.62 ns (slow), 7.84 and 0.19 ns (fast)
+     -
+     -
+     - encoder_flow
+     - routed
+   * - Encoder power at 25 MHz
+     -
+     - 0.035 mW
+     -
+     -
+     - encoder_flow
+     - routed, vectorless
+
+The noise figure is an estimate. ngspice's devices are silent in transient and it has no periodic noise analysis, so the figure adds the discharge current's noise over the ramp from a ``.noise`` run of one half-cell to the kT/C of the top-plate reset and the bottom-plate sample. It leaves out line jitter and detector noise.
+
+The model's full scale is compared with a transistor full scale taken from the same block runs, so ``model_agreement`` shows how the model is built rather than an independent measurement.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - vtc_half (one of two)
+     - 2643.1 um2
+     - drawn, ``signoff/vtc_half.toml``
+   * - vtc_clock
+     - 116.9 um2
+     - drawn, ``signoff/vtc_clock.toml``
+   * - bias_core
+     - 2761.0 um2
+     - drawn, ``signoff/bias_core.toml``
+   * - encoder
+     - 1660 um2 of cells
+     - routed, ``encoder_flow``
+
+The delay lines, line biases, line reset and detectors are not drawn yet, so the macro's total area is not known.
+
+.. image:: figures/vtc_half.png
+   :alt: vtc_half layout
+
+Setting TUNE_S and TUNE_F
+-------------------------
+
+Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm, at every corner. Each pin steers a trim current of its line bias against half the supply, so at 0.9 V each line runs at the middle of its range. A higher TUNE speeds its line, and a foreground calibration can later move either line by about 15% either way. Every figure of this datasheet was taken with both pins at 0.9 V.
+
+Curves
+------
+
+Each plot below is drawn by ``make plots`` (``scripts/plot_data.tcl`` and the gnuplot scripts in ``scripts/plots/``) from the run folder of a ``signoff run``, and names its run in its footer.
+
+.. image:: figures/vtc.png
+   :alt: VTC curve at tt, ss_cold and ff_hot
+
+.. image:: figures/linearity.png
+   :alt: DNL and INL at tt
+
+.. image:: figures/spectrum.png
+   :alt: Model output spectrum at tt
+
+.. image:: figures/fullscale.png
+   :alt: Full scale against corner
+
+Open items
+----------
+
+- At ss_cold the last detector decides after the 30 ns that leave the encoder its input path, so ``convert_corners`` is missed there.
+- At the crossings of the supply, temperature and R and C ranges (``doc/crossings.rst``), the full scale leaves its limits, because the cells' step follows the supply more than the VTC gain does.
+- The DNL stretch goal of 0.5 LSB under mismatch is missed (0.733 LSB).
+- The zero-input code at ff_hot sits 1.53 LSB from 32, just outside the 1.5 LSB of the plan.
+
+``signoff/pending`` lists every open item with its reason.
