@@ -25,23 +25,23 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 3 (tt, ss_cold, ff_hot)
      - 35 min
      - 40
-   * - fullscale (``vtc`` and ``vernier_steps``, no bypass, 20 ps step argument on the lines)
-     - 2.5 min (7.4 min for the three corners)
+   * - fullscale (``vtc`` and ``vernier_steps``, no bypass, 20 ps step argument on the lines, 25 ps on the VTC)
+     - 1.6 to 2.3 min
      - 2.3 GB (``vernier_steps``)
      - 3
-     - 7.5 min
+     - 6 min
      - 10
-   * - linearity (``vtc`` 0.5 min, ``vernier_steps`` 2 to 3 min, ``detector_offsets`` 2 min)
-     - 4.5 to 5.5 min
+   * - linearity (``vtc`` 0.4 min, ``vernier_steps`` 1.3 to 1.9 min, ``detector_offsets`` 1.1 to 1.6 min)
+     - 2.8 to 4 min
      - 2.3 GB (``vernier_steps``), 1.6 GB (``detector_offsets``)
      - 13 (three corners and 10 mismatch samples at tt)
-     - 55 to 70 min
+     - about 45 min
      - 16
    * - vtc
-     - 0.55 min
+     - 0.4 min
      - 0.1 GB
      - 3
-     - 1.6 min
+     - 1.2 min
      - 2
    * - offset
      - 8 s
@@ -56,10 +56,10 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 0.4 min
      - 1
    * - model (``vtc``, ``vernier_steps``, ``detector_offsets``, ``.noise`` of one half-cell, Icarus on 4096 samples, SNDR)
-     - 4.6 to 5.2 min
+     - 2.8 to 4 min
      - 2.3 GB (``vernier_steps``)
      - 3, and 3 more for the planted fault ``model_mid_source_wide`` (sndr is a three-corner row)
-     - about 30 min
+     - about 21 min
      - 16
    * - encoder_sim (Icarus)
      - 1 s
@@ -83,7 +83,7 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      -
      -
      -
-     - about 140 min by these upper figures
+     - about 120 min by these upper figures
      -
 
 The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
@@ -134,6 +134,29 @@ The table above is the schematic core. The drawn core (``vtc_half``, ``vtc_clock
      - 11.05 and 11.50
 
 At ff_hot the two runs agree within one code and 0.45 ns. At ss_cold, where the lines finish after their 30 ns window, they do not, so the comparison stays open there (``signoff/pending``, key ``bypass_check``).
+
+Shorter block runs
+------------------
+
+Three changes cut the block runs that ``linearity``, ``model`` and ``fullscale`` share, each checked against the setting it replaced on copies of the clean-clone run's decks at tt (``ngspice -b`` on one core, CPU from ``/usr/bin/time``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CPU before and after
+     - Figures against the old setting
+   * - ``vtc``: step argument 25 ps instead of 10 ps
+     - 56 s and 22 s
+     - Every dt within 0.6 ps of a 2 ps run at tt, and within 0.4 ps of a 5 ps run at ss_cold and at ff_hot (the 10 ps setting was within 0.2 and 0.3 ps). A 50 ps step took 13 s but moved dt by up to 1.4 ps.
+   * - ``vernier_steps``: the launch ends once both last taps are past 1.2 V (``stop when``)
+     - 112 s and 75 s at tt
+     - Every tap delay identical. A 40 ps step argument instead of 20 ps saved only 7 s more and moved taps by up to 12 ps, so it was not taken.
+   * - ``detector_offsets``: 9 halvings of the 204.8 ps bracket instead of 12, to a 0.4 ps bracket
+     - 116 s and 68 s (mismatch sample 10)
+     - Every offset within 0.25 ps (mean 0.11 ps), no detector missed or undecided
+
+``signoff sim signoff/lanetimeadc.toml linearity --corner tt`` with all three changes then read DNL 0.0378 LSB, INL 0.335 LSB and full scale 298.04 mV (0.0384, 0.327 and 297.99 in the clean-clone run), and at ss_cold 0.0174 LSB, 0.123 LSB and 296.46 mV (0.0167, 0.121 and 296.49). Over the 10 mismatch samples at tt the worst DNL read 0.738 LSB (sample 9) against 0.733 LSB, with no missing code. These runs shared two cores with up to six other runs, so their 3.3 to 4 CPU minutes a run are upper figures.
 
 Finer step
 ----------

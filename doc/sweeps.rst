@@ -10,4 +10,73 @@ Offset over 200 samples
 
 The record before the first output inverter of ``vtc_half`` was enlarged, on the schematic, read 6.03 mV (offsets from -16.5 to +16.6 mV).
 
-The model's SNDR on the 10 linearity mismatch sets comes with the model and is not run yet.
+Model on the mismatch sets
+--------------------------
+
+``signoff sim signoff/lanetimeadc.toml model --corner tt --samples 10`` (the second command of ``make sweeps``) fits the real-number model to each of the 10 fixed-seed mismatch samples at tt and converts the -1 dBFS tone of that sample's full scale. The samples use the seeds of the ``linearity`` bench's 10 samples in CI, so each model is built on the same mismatch draw of the VTC, the lines and the detectors. The blocks are the drawn VTC core and bias extracted, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - SNDR (dB)
+     - Tone codes
+     - Model full scale (mV)
+     - Model against transistor full scale (%)
+   * - nominal
+     - 35.34
+     - 2 to 60
+     - 298.0
+     - 0.05
+   * - sample 1
+     - 33.71
+     - 3 to 61
+     - 292.3
+     - 0.16
+   * - sample 2
+     - 33.96
+     - 2 to 60
+     - 300.6
+     - 0.22
+   * - sample 3
+     - 34.29
+     - 2 to 60
+     - 309.2
+     - 0.21
+   * - sample 4
+     - 34.25
+     - 5 to 63
+     - 289.8
+     - 0.03
+   * - sample 5
+     - 34.47
+     - 2 to 59
+     - 310.1
+     - 0.52
+   * - sample 6
+     - 34.27
+     - 2 to 60
+     - 293.3
+     - 0.06
+   * - sample 7
+     - 34.13
+     - 1 to 59
+     - 302.7
+     - 0.05
+   * - sample 8
+     - 34.69
+     - 4 to 62
+     - 298.6
+     - 0.22
+   * - sample 9
+     - 34.55
+     - 0 to 58
+     - 313.5
+     - 0.28
+   * - sample 10
+     - 34.35
+     - 2 to 60
+     - 293.4
+     - 0.06
+
+Every sample meets the specification's 31 dB, and the worst reads 33.71 dB (sample 1). Two samples (1 and 2) fall below the 34 dB stretch goal of the typical corner, by up to 0.3 dB. Samples 4 and 9 reach code 63 and code 0, because the tone is centred on the sample's zero-input code, which its offset moves away from 32. Each run took about 3 CPU minutes (167 to 222 s with four runs sharing two cores).

@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN`, because `convert_corners` misses at ss_cold and other items are open (`signoff/pending`), so the design is not signed off.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN`, because `convert_corners` misses at ss_cold and other items are open (`signoff/pending`), so the design is not signed off.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -63,7 +63,7 @@ ff_hot   0 1 6 11 16 21 26 31 36 41 46 51 55 61 63 63
 
 At ss_cold the drawn core misses: its extracted top-plate and trip nets lengthen the zero-input ramp from 11.4 to 13.5 ns, so the last detectors decide after the 30 ns that leave the encoder its input path (`doc/design_notes.rst`, drawn VTC core). With the schematic `vtc_half` the same run reads 28.66 ns and no error.
 
-The stretch rows read 0.733 LSB for DNL under mismatch (9 of the 10 samples above 0.5 LSB, missed) and 35.33 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn too wide) read 28.18 dB of SNDR at tt in a run outside CI and is kept out of CI for its CPU time (`signoff/pending`).
+The stretch rows read 0.733 LSB for DNL under mismatch (9 of the 10 samples above 0.5 LSB, missed) and 35.33 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
 
 `convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the schematic core a run without bypass gave codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`), but on the drawn core at ss_cold a run without bypass read 75 errors where the bypass run reads 4, so the two disagree wherever the timing is out of margin. `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt.
 
@@ -76,10 +76,10 @@ At the crossings of the specification's ranges (`doc/crossings.rst`) the full sc
 | Bench | Purpose | Runs in CI | CPU a run |
 |---|---|---|---|
 | convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
-| fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 2.5 min |
-| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 5 min |
-| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 5 min |
-| vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.5 min |
+| fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 2 min |
+| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 3 min |
+| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 3 min |
+| vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.4 min |
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
 | encoder_sim | Self-checking encoder testbench in Icarus: all 64 codes, the bubbles the tree absorbs, reset with no unknown output | once, and the logic fault | 1 s |
@@ -103,7 +103,7 @@ make typ     # the whole converter at tt, 27 C, 1.8 V: prints the 16 ramp codes
 make test    # builds from source, runs the Tcl tests and signoff run, prints signoff/pending
 ```
 
-`make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record. `make vernier` rewrites `spice/vernier.spice` from its generator.
+`make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
 
 `make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 3323abd (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
@@ -113,10 +113,11 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | Pins, operating conditions, timing of a conversion, results by corner with their sources, area and the main curves |
 | `doc/design_review.rst` | The design-review findings, their fixes and the run that covers each |
 | `doc/design_notes.rst` | Each design failure met so far, with its cause and fix, and what is still open |
 | `doc/cpu_time.rst` | CPU time and peak memory of every bench |
-| `doc/sweeps.rst` | The longer records of `make sweeps`, such as the 200-sample offset run |
+| `doc/sweeps.rst` | The longer records of `make sweeps`: the 200-sample offset run and the model on the mismatch sets |
 | `doc/crossings.rst` | The short benches at the crossings of the supply, temperature and R and C ranges |
 | `signoff/pending` | Every row and part of the specification that is not met or not built yet |
 
