@@ -3,7 +3,7 @@
 # Device sizes (total W, L, fingers)
 set switch_sizes {MSW {3 0.15 1} MBOT {2 0.15 1} MPRE {1 0.15 1} MDIS {4 0.15 1} MDUMP {1 0.15 1}}
 set logic_sizes {MNDIS {0.42 0.15 1} MPDIS {0.84 0.15 1} MNB1 {1 0.5 1} MPB1 {2 0.5 1} MNB2 {1 0.15 1} MPB2 {2 0.15 1}}
-set trip_sizes {MNTRIP {1 2 1} MPTRIP {6 1 1}}
+set trip_sizes {MNTRIP {1 2 1} MPTRIP {14 0.65 2}}
 set source_sizes {MCAS {4 2 2} MSRC {32 2 16}}
 set resistor_size {1 51.5}
 set cap_unit 3
@@ -123,7 +123,7 @@ set rows {
             MNB2   nfet_01v8     {VSS OUT}     OUTB
             MPB1   pfet_01v8     {VDD OUTB}    TRIP
             MNB1   nfet_01v8     {VSS OUTB}    TRIP
-            MPTRIP pfet_01v8_lvt {VDD TRIP}    TOP
+            MPTRIP pfet_01v8_lvt {VDD TRIP VDD} TOP
             MNTRIP nfet_01v8     {VSS TRIP}    TOP
             MPRE   pfet_01v8     {VDD TOP}     PRE_B
         }
