@@ -135,6 +135,26 @@ The table above is the schematic core. The drawn core (``vtc_half``, ``vtc_clock
 
 At ff_hot the two runs agree within one code and 0.45 ns. At ss_cold, where the lines finish after their 30 ns window, they do not, so the comparison stays open there (``signoff/pending``, key ``bypass_check``).
 
+After the trip PMOS was resized, the comparison was repeated on the drawn core at all three corners (``signoff sim`` of ``convert`` on a copy of the sources outside the repository with ``.options klu`` only, three runs at once on four cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes without bypass
+     - Latest decision with and without (ns)
+   * - tt
+     - 0 0 0 4 10 16 22 28 34 40 46 52 59 63 63 63
+     - 15.64 and 15.75
+   * - ss_cold
+     - 0 0 0 0 0 5 13 20 27 33 40 47 53 59 63 63
+     - 28.88 and 28.90
+   * - ff_hot
+     - 0 2 6 11 16 21 26 31 36 41 46 51 56 60 63 63
+     - 9.56 and 9.61
+
+Both runs give no error at any corner, and the latest decisions agree within 0.11 ns. The clean-clone run with bypass read 0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63 at tt, 0 0 0 0 0 5 12 20 27 33 40 47 53 60 63 63 at ss_cold and 0 1 7 11 16 21 26 31 36 41 46 50 55 60 63 63 at ff_hot, so the codes agree within one code at every corner and the bypass condition holds.
+
 Shorter block runs
 ------------------
 
@@ -177,6 +197,8 @@ Whole CI run
      - 81 min 13 s, 146.5 CPU minutes (8683 s user, 107 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` spent 3966 s of wall time on its spec group and 853 s on its faults, and ended in ``SIGNOFF FAIL``, because ``startup_open`` patched only the schematic of ``bias_core``, which the converter now simulates from its layout. The fault now patches the drawing script too, and the model fault (three model runs, about 15 CPU minutes) left CI, which brings the estimate to about 131 CPU minutes.
    * - The same on this landing's final sources (start-up fault on the drawn bias_core, model fault out of CI)
      - 69 min 44 s, 137.2 CPU minutes (8117 s user, 114 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``convert_corners`` open, at ss_cold), with all three planted faults caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. This is under the 140 CPU minutes allowed and over the 110 aimed at.
+   * - The sources of this landing (shorter block runs, model fault in CI, trip PMOS at W=14 L=0.65), ``/usr/bin/time taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, with other runs on cores 2 to 7
+     - 52 min 14 s, 93.3 CPU minutes (5487 s user, 112 s system), peak 2.5 GB a process; 259 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for ``lanetimeadc``, ``bias_core``, ``vtc_clock`` and ``vtc_half``, with all four planted faults caught.
 
 Design benches outside CI
 -------------------------

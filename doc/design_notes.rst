@@ -310,6 +310,18 @@ The redrawn array has one bottom-plate strip a row, joined at one end, with the 
 
 **Latest decision at ss_cold.** With the drawn core, ``convert`` at ss_cold reads a latest decision of 30.39 ns and four late decisions, against 28.66 ns with the schematic ``vtc_half`` and the other two blocks extracted (``signoff sim`` of ``convert`` at ss_cold, extracted blocks, KLU with bypass). The extracted top plate and trip nets lengthen the zero-input ramp at ss_cold from 11.4 to 13.5 ns. A weaker trip NMOS (L=3 and L=4) lengthened the ramp further, because its gate adds to the top plate. The pedestal must come down by about a nanosecond at ss_cold, from the trip stage and the clock phases, before ``convert_corners`` is met again there.
 
+**Trip PMOS for the ss_cold pedestal.** A copy of ``benches/vtc.sp`` that times the internal nodes split the ss_cold pedestal of the drawn core at zero input as follows: CLK to DIS 1.28 ns, DIS to the start of the ramp 0.20 ns, ramp to TRIP at mid-supply 11.30 ns, TRIP to the output inverter 0.53 ns and on to START 0.23 ns. The ramp itself is therefore where the time goes, and the top plate was still 0.12 V below the trip inverter's DC switching point when TRIP crossed mid-supply, because the W=6 L=1 trip PMOS charged TRIP slowly. MPTRIP is now W=14 L=0.65 in two fingers (9.1 um2 of gate against 6). TRIP crosses mid-supply with the top plate at 0.84, 1.12 and 1.41 V at ss_cold, tt and ff_hot (0.73, 0.95 and 1.16 V before), and the zero-input ramp reads 11.51, 5.57 and 2.75 ns (13.54, 7.55 and 4.29 before). ``convert`` on the drawn core reads a latest decision of 28.88, 15.64 and 9.56 ns with no error at ss_cold, tt and ff_hot, and 1.175 mW at tt. ``fullscale`` reads 297.6, 329.5 and 337.9 mVpp, ``vtc`` 0.057, 0.006 and 0.405% deviation, and ``offset`` 5.05 mV over 20 samples (``signoff sim`` on the drawn core, before the clean-clone run).
+
+Attempts that did not land, all on the drawn core at ss_cold unless said otherwise:
+
+- MPTRIP at W=10 L=0.6, the same 6 um2 of gate, took the latest decision to 28.36 ns, but ``offset`` read 6.77 mV over 20 samples. On the old mismatch draws it read 4.50 mV against 4.22 mV, so the larger PMOS share of the trip level costs about 7%. The rest is a new mismatch draw: the two-finger device renumbers every draw after it, and with seeds 21 to 40 the old block reads 5.28 mV and this one 5.94 mV. A 20-sample sigma scatters by about 16%, so the gate area went up to 9.1 um2.
+- A narrower trip NMOS (W=0.5 or 0.42 at L=2) lightens the top plate and raises the trip level, and took 0.9 to 1.0 ns off the ramp, but it lowered the VTC gain at ff_hot by 2.6%, and by 7.8% with a W=8 L=0.75 PMOS, which puts the ff_hot full scale over its limit. A W=16 L=0.6 PMOS alone lowered it by 6.1%. The gain at tt and ss_cold did not move. The cause of the fall at ff_hot was not found.
+- MPTRIP at W=4 L=1 lengthened the ramp by 0.39 ns, because the lower trip level outweighs the lighter top plate.
+- A diode-connected NMOS under MNTRIP held the low level of TRIP a threshold above VSS, and the first output inverter never switched.
+- Minimum-length inverters in ``vtc_clock`` saved 0.18 ns of the 1.28 ns from CLK to DIS and cut the gap between the precharge opening and the input switches opening from 0.39 to 0.22 ns, so they were not taken.
+- Removing all wiring capacitance of one net at a time (scratch copies of the extracted netlist) bounds what routing can give: TRIP 0.73 ns, OUTB 0.26 ns and TOP 1.10 ns. No routing was redrawn.
+
+
 **Drawn cells deleted by make.** ``make layout`` writes each block's picture from its GDS, which comes from the block's ``.mag``. Make treated the ``.mag`` files as intermediates of the pictures and deleted them, so a clean build had no layouts for sign-off. They are now marked secondary in the Makefile.
 
 Open

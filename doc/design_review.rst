@@ -61,7 +61,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - Cell mismatch accumulates along the line into INL, so 7% of parts fell below 31 dB in a 200-part estimate.
      - Stage-step sigma of at most 6.5 ps. The model bench will report the SNDR of each linearity mismatch sample.
-     - The ``dnl_mismatch`` row over 10 samples at tt, and the ``model`` bench on each of the same 10 mismatch sets in ``make sweeps``, whose SNDR read 33.71 to 34.69 dB (``doc/sweeps.rst``).
+     - The ``dnl_mismatch`` row over 10 samples at tt, and the ``model`` bench on each of the same 10 mismatch sets in ``make sweeps``, whose SNDR read 33.90 to 35.22 dB (``doc/sweeps.rst``).
    * - DR-11
      - serious
      - At ss_cold with the 130% input that makes STOP latest, the plan's figures leave almost none of the 30 ns decision window; a decision at 34 ns gives the right code with the delay-free RTL encoder while the real encoder would register a wrong one at 40 ns (also review case R2-1 below).

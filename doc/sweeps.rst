@@ -6,12 +6,14 @@ The records below are too long for CI and run from ``make sweeps``. Each was run
 Offset over 200 samples
 -----------------------
 
-``signoff sim signoff/lanetimeadc.toml offset --corner tt --samples 200`` (the command ``make sweeps`` runs) read an input-referred offset sigma of 5.22 mV over 200 fixed-seed mismatch samples at tt, on the drawn VTC core (``vtc_half``, ``vtc_clock`` and ``bias_core`` extracted, capacitance only). The specification's limit is 6 mV, and the 20 samples of the CI row read 4.22 mV on the same netlists. Each sample is one run of about 8 s of CPU.
+``signoff sim signoff/lanetimeadc.toml offset --corner tt --samples 200`` (the command ``make sweeps`` runs) read an input-referred offset sigma of 5.13 mV over 200 fixed-seed mismatch samples at tt (offsets from -16.6 to +15.5 mV), on the drawn VTC core with the W=14 L=0.65 trip PMOS (``vtc_half``, ``vtc_clock`` and ``bias_core`` extracted, capacitance only). The specification's limit is 6 mV, and the 20 samples of the CI row read 5.05 mV on the same netlists. With the earlier W=6 L=1 trip PMOS the same record read 5.22 mV, and its 20 samples 4.22 mV. Each sample is one run of about 8 s of CPU.
 
 The record before the first output inverter of ``vtc_half`` was enlarged, on the schematic, read 6.03 mV (offsets from -16.5 to +16.6 mV).
 
 Model on the mismatch sets
 --------------------------
+
+With the present trip PMOS (W=14 L=0.65), the same command read an SNDR of 35.56 dB on the nominal run and 33.90 to 35.22 dB over the 10 samples (sigma 0.40 dB), every sample above 31 dB. The table below is the first record, made with the earlier W=6 L=1 trip PMOS.
 
 ``signoff sim signoff/lanetimeadc.toml model --corner tt --samples 10`` (the second command of ``make sweeps``) fits the real-number model to each of the 10 fixed-seed mismatch samples at tt and converts the -1 dBFS tone of that sample's full scale. The samples use the seeds of the ``linearity`` bench's 10 samples in CI, so each model is built on the same mismatch draw of the VTC, the lines and the detectors. The blocks are the drawn VTC core and bias extracted, the rest schematic.
 

@@ -23,35 +23,35 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN`, because `convert_corners` misses at ss_cold and other items are open (`signoff/pending`), so the design is not signed off.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The table below still holds the figures of the previous clean-clone run where a row says so; the ramp codes, the latest decision, full scale, offset and the VTC figures are those of the run on the resized trip PMOS (`doc/datasheet.rst`).
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
 ```
-tt       0 0 0 4 10 16 22 28 35 41 47 53 59 63 63 63
-ss_cold  0 0 0 0 0 0 0 7 15 23 31 38 46 53 60 63   (4 late decisions)
-ff_hot   0 1 6 11 16 21 26 31 36 41 46 51 55 61 63 63
+tt       0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63
+ss_cold  0 0 0 0 0 5 12 20 27 33 40 47 53 60 63 63
+ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 55 60 63 63
 ```
 
 | Parameter | Limit | Min | Typ (tt) | Max | Run | Source |
 |---|---|---|---|---|---|---|
-| Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 (tt, ff_hot) | 0 | 4 (ss_cold, misses) | convert | extracted |
-| Latest detector decision after the sampling edge | 30 ns | 11.05 ns (ff_hot) | 17.61 ns | 30.39 ns (ss_cold, misses) | convert | extracted |
+| Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | extracted |
+| Latest detector decision after the sampling edge | 30 ns | 9.56 ns (ff_hot) | 15.64 ns | 28.88 ns (ss_cold) | convert | extracted |
 | Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW (ss_cold) | 1.174 mW | 1.861 mW (ff_hot) | convert | extracted |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 298.2 mVpp (tt) | 298.2 mVpp | 329.4 mVpp (ss_cold) | fullscale | extracted |
-| VTC deviation from its best-fit line | 1% of range | 0.006% (ss_cold) | 0.094% | 0.59% (ff_hot) | vtc | extracted, as the specification judges it |
-| Input-referred offset sigma, 20 samples | 6 mV at tt | | 4.22 mV | | offset | extracted, as the specification judges it |
-| Input-referred offset sigma, 200 samples | | | 5.22 mV | | offset, `make sweeps` | extracted |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 297.6 mVpp (tt) | 297.6 mVpp | 338.0 mVpp (ff_hot) | fullscale | extracted |
+| VTC deviation from its best-fit line | 1% of range | 0.006% (ss_cold) | 0.055% | 0.41% (ff_hot) | vtc | extracted, as the specification judges it |
+| Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
+| Input-referred offset sigma, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
 | DNL | 0.8 LSB | 0.017 LSB (ss_cold) | 0.038 LSB | 0.119 LSB (ff_hot) | linearity | extracted core, schematic lines |
 | DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.422 LSB | | 0.733 LSB | linearity | extracted core, schematic lines |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
 | INL | | 0.12 LSB (ss_cold) | 0.33 LSB | 0.83 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.13 dB (ff_hot) | 35.33 dB | 36.01 dB (ss_cold) | model | model fitted to block runs |
+| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.01 dB (ff_hot) | 35.55 dB | 36.06 dB (ss_cold) | model | model fitted to block runs |
 | Model full scale against the transistors' | 3% at tt | | 0.06% | | model | model against block runs |
 | Input-referred noise, estimate from .noise | | 0.68 mV rms (ss_cold) | 0.83 mV rms | 1.01 mV rms (ff_hot) | model | extracted core, .noise estimate |
 | Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0011% (ff_hot) | startup | extracted |
 | VTC gain | | 5.20 ps/mV (ff_hot) | 10.54 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
-| Zero-input ramp (CLK fall to START at zero input) | | 4.29 ns (ff_hot) | 7.55 ns | 13.54 ns (ss_cold) | vtc | extracted |
+| Zero-input ramp (CLK fall to START at zero input) | | 2.76 ns (ff_hot) | 5.57 ns | 11.51 ns (ss_cold) | vtc | extracted |
 | Vernier step | | 29.4 ps (ff_hot) | 49.1 ps | 91.4 ps (ss_cold) | fullscale | schematic lines |
 | Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 160 and 111 ps | 279 and 187 ps (ss_cold) | fullscale | schematic lines |
 | Zero-input code (32 ideal) | | 31.0 (ss_cold) | 31.6 | 33.5 (ff_hot) | fullscale | extracted core, schematic lines |
@@ -61,11 +61,11 @@ ff_hot   0 1 6 11 16 21 26 31 36 41 46 51 55 61 63 63
 | Encoder testbench failures and unknown outputs after reset | 0 | | 0 and 0 | | encoder_sim | RTL in Icarus |
 | Area: vtc_half, vtc_clock, bias_core | | | 2643.1, 116.9 and 2761.0 um2 | | `signoff/vtc_half.toml` and the others | drawn |
 
-At ss_cold the drawn core misses: its extracted top-plate and trip nets lengthen the zero-input ramp from 11.4 to 13.5 ns, so the last detectors decide after the 30 ns that leave the encoder its input path (`doc/design_notes.rst`, drawn VTC core). With the schematic `vtc_half` the same run reads 28.66 ns and no error.
+The resized trip PMOS of `vtc_half` (W=14 L=0.65) took the zero-input ramp at ss_cold from 13.54 to 11.51 ns, so the latest decision there is now 28.88 ns with no error (`doc/design_notes.rst`, trip PMOS for the ss_cold pedestal).
 
-The stretch rows read 0.733 LSB for DNL under mismatch (9 of the 10 samples above 0.5 LSB, missed) and 35.33 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
+The stretch rows read 0.737 LSB for DNL under mismatch (missed) and 35.55 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
 
-`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the schematic core a run without bypass gave codes within one code and a latest decision within 0.15 ns at every corner (`doc/cpu_time.rst`), but on the drawn core at ss_cold a run without bypass read 75 errors where the bypass run reads 4, so the two disagree wherever the timing is out of margin. `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines; a run with a five times smaller step reads the full scale 1.4% higher at tt.
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the present drawn core a run without bypass gave codes within one code and a latest decision within 0.11 ns at every corner (`doc/cpu_time.rst`). `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines and 25 ps on the VTC; a run with a five times smaller step reads the full scale 1.4% higher at tt.
 
 `model_agreement` compares the model's full scale with a transistor full scale taken from the same block runs, so it checks how the model is built rather than the blocks themselves (`signoff/pending`, `model_reference`). The noise figure is an estimate from a `.noise` run of one half-cell (discharge current noise over the ramp, and kT/C of the top-plate reset and the bottom-plate sample), without line jitter or detector noise.
 
@@ -105,9 +105,9 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 3323abd (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
+`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 80c6cd9 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 69 minutes 44 seconds on 2 cores (`taskset -c 0,1`) and 137 CPU minutes, and passed with `SIGNOFF OPEN` (`doc/cpu_time.rst`).
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 52 minutes 14 seconds on 2 cores (`taskset -c 0,1`) and 93.3 CPU minutes, printed 259 passed, 0 failed, and passed with `SIGNOFF PASS` for all four configurations (`doc/cpu_time.rst`).
 
 ## Documents
 
