@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The table below still holds the figures of the previous clean-clone run where a row says so; the ramp codes, the latest decision, full scale, offset and the VTC figures are those of the run on the resized trip PMOS (`doc/datasheet.rst`).
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The 200-sample offset comes from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -37,20 +37,20 @@ ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 55 60 63 63
 |---|---|---|---|---|---|---|
 | Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | extracted |
 | Latest detector decision after the sampling edge | 30 ns | 9.56 ns (ff_hot) | 15.64 ns | 28.88 ns (ss_cold) | convert | extracted |
-| Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW (ss_cold) | 1.174 mW | 1.861 mW (ff_hot) | convert | extracted |
+| Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW (ss_cold) | 1.175 mW | 1.852 mW (ff_hot) | convert | extracted |
 | Full scale times 1.8 V/VDD | 288 to 352 mVpp | 297.6 mVpp (tt) | 297.6 mVpp | 338.0 mVpp (ff_hot) | fullscale | extracted |
 | VTC deviation from its best-fit line | 1% of range | 0.006% (ss_cold) | 0.055% | 0.41% (ff_hot) | vtc | extracted, as the specification judges it |
 | Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
 | Input-referred offset sigma, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
-| DNL | 0.8 LSB | 0.017 LSB (ss_cold) | 0.038 LSB | 0.119 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.422 LSB | | 0.733 LSB | linearity | extracted core, schematic lines |
+| DNL | 0.8 LSB | 0.017 LSB (ss_cold) | 0.038 LSB | 0.110 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.425 LSB | | 0.737 LSB | linearity | extracted core, schematic lines |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
-| INL | | 0.12 LSB (ss_cold) | 0.33 LSB | 0.83 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| INL | | 0.12 LSB (ss_cold) | 0.32 LSB | 0.83 LSB (ff_hot) | linearity | extracted core, schematic lines |
 | SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.01 dB (ff_hot) | 35.55 dB | 36.06 dB (ss_cold) | model | model fitted to block runs |
-| Model full scale against the transistors' | 3% at tt | | 0.06% | | model | model against block runs |
-| Input-referred noise, estimate from .noise | | 0.68 mV rms (ss_cold) | 0.83 mV rms | 1.01 mV rms (ff_hot) | model | extracted core, .noise estimate |
+| Model full scale against the transistors' | 3% at tt | | 0.03% | | model | model against block runs |
+| Input-referred noise, estimate from .noise | | 0.66 mV rms (ss_cold) | 0.76 mV rms | 0.97 mV rms (ff_hot) | model | extracted core, .noise estimate |
 | Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0011% (ff_hot) | startup | extracted |
-| VTC gain | | 5.20 ps/mV (ff_hot) | 10.54 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
+| VTC gain | | 5.05 ps/mV (ff_hot) | 10.56 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
 | Zero-input ramp (CLK fall to START at zero input) | | 2.76 ns (ff_hot) | 5.57 ns | 11.51 ns (ss_cold) | vtc | extracted |
 | Vernier step | | 29.4 ps (ff_hot) | 49.1 ps | 91.4 ps (ss_cold) | fullscale | schematic lines |
 | Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 160 and 111 ps | 279 and 187 ps (ss_cold) | fullscale | schematic lines |
