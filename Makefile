@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := bias_core vtc_clock vtc_half delay_cell delay_cell_slow delay_cell_mid line_bias line_reset phase_det
+CELLS := bias_core vtc_clock vtc_half delay_cell delay_cell_slow delay_cell_mid delay_cell_lead line_bias line_reset phase_det
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CONFIG := signoff/lanetimeadc.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -9,6 +9,9 @@ set decision_limit_ns 30.0
 set samples 16
 set detectors 63
 
+# The ramp spans 416 mV differential (span in benches/convert.sp), one level a sample
+set ramp_span_mv 416.0
+
 set status [catch {
     set log [post_log $argv]
     puts "convert_post: reading $log"
@@ -26,6 +29,13 @@ set status [catch {
         incr index
     }
     set results [ramp_code_errors $codes]
+
+    # Read the zero-input code off the ramp, every sample of which follows a conversion
+    set inputs {}
+    for {set sample 0} {$sample < $samples} {incr sample} {
+        lappend inputs [expr {$ramp_span_mv * ($sample / double($samples - 1) - 0.5)}]
+    }
+    dict set results zero_code [dict get [ramp_zero_code $codes $inputs] zero_code]
 
     # Gather every detector's decision time, named decide_<sample*100+detector>
     set decisions {}
@@ -55,4 +65,4 @@ if {$status} {
 }
 puts "ramp codes: $codes"
 puts "latest decision: [dict get $timing latest]"
-print_figures $results {errors reversals missing_ends late_decisions t_last_ns power_mw}
+print_figures $results {errors reversals missing_ends late_decisions t_last_ns power_mw zero_code}

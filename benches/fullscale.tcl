@@ -10,7 +10,7 @@ if {[catch {
         error "SIGNOFF_DIR is not set; run this bench through signoff"
     }
     set curve [run_block fullscale vtc]
-    set steps [run_block fullscale vernier_steps]
+    set steps [run_steps fullscale $curve]
 
     set inputs [fullscale_inputs $curve $steps]
 
@@ -27,3 +27,4 @@ if {[catch {
     exit 1
 }
 puts $judged
+print_figures [dict create precharge_ns [figure $steps precharge_ns] arm_ns [figure $steps arm_ns]] {precharge_ns arm_ns}

@@ -23,7 +23,7 @@ vtunef tune_f_src 0 {tune_f}
 rtunes tune_s_src tune_s 10k
 rtunef tune_f_src tune_f 10k
 * the line reset holds the cells precharged while CLK is high
-xfirstp vdd 0 start lead0 leadtap0 vbn_fast 0 delay_cell
+xfirstp vdd 0 start lead0 leadtap0 vbn_fast 0 delay_cell_lead
 xfirstn vdd 0 stop mid0 midtap0 vbn_fast 0 delay_cell_mid
 
 * unit mirror read through an ammeter

@@ -13,15 +13,24 @@ vtune_f tune_f_src 0 {tune_f}
 rtune_s tune_s_src tune_s 10k
 rtune_f tune_f_src tune_f 10k
 
-* sampling clock: CLK falls at 2 ns and stays low, so the lines stay armed
-vclk clk_src 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+* sampling clock at 25 MHz: falls at 2 ns and 42 ns
+vclk clk_src 0 pulse({vdd} 0 2n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* launch: START leads STOP by 4 ns, so START leads at every stage as in a conversion
-vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd})
-vstop stop_src 0 pwl(0 0 9n 0 9.1n {vdd})
+* Launch twice, back to back. The first conversion ends as late as the ramp's
+* most negative input (130% of full scale) makes it, which leaves the least time
+* to precharge. The bench writes these two times from its VTC run. The second
+* conversion, the one measured, launches START 3 ns after CLK falls and STOP 4 ns
+* later, so that START leads at every stage.
+.param first_start_ns=@first_start_ns@ first_stop_ns=@first_stop_ns@
+.param t1_start={2n + first_start_ns*1n} t1_stop={2n + first_stop_ns*1n}
+vstart start_src 0 pwl(0 0 {t1_start} 0 {t1_start+0.1n} {vdd} 22n {vdd} 22.1n 0 45n 0 45.1n {vdd})
+vstop stop_src 0 pwl(0 0 {t1_stop} 0 {t1_stop+0.1n} {vdd} 22n {vdd} 22.1n 0 49n 0 49.1n {vdd})
 rstart start_src start_in 1k
 rstop stop_src stop_in 1k
+
+* marks the second conversion for the stop condition
+vmark mark 0 pwl(0 0 44n 0 44.1n 1)
 
 * drivers, two inverters in each path as at the VTC output
 xstart1n start_mid start_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -99,7 +108,9 @@ xload60 t60 0 0 vdd vdd nc60 sky130_fd_sc_hd__inv_1
 xload61 t61 0 0 vdd vdd nc61 sky130_fd_sc_hd__inv_1
 xload62 t62 0 0 vdd vdd nc62 sky130_fd_sc_hd__inv_1
 
-.tran 20p 33n
+* KLU took 43% less CPU than the default solver and gave the same figures to six digits
+.options klu
+.tran 20p 100n
 
 .control
 set num_threads=1
@@ -110,29 +121,62 @@ while k < 63
   let k = k + 1
 end
 
-* End the run once both last taps are past mid-supply, because the lines of a
-* fast corner finish in half the 33 ns that ss_cold needs
-stop when v(xv.ts62) > 1.2 when v(xv.tf62) > 1.2
+* End the run once both last taps of the second conversion are past mid-supply
+stop when v(mark) > 0.5 when v(xv.ts62) > 1.2 when v(xv.tf62) > 1.2
 run
 
-* measure after the run, each tap from its own launch edge
+* find the launch edges of both conversions
 let half = v(vdd)[0]/2
+let t_start1 = -1
+let t_stop1 = -1
 let t_start = -1
 let t_stop = -1
-meas tran t_start when v(start)=$&half rise=1
-meas tran t_stop when v(stop)=$&half rise=1
-if (t_start < 0) | (t_stop < 0)
-  echo "vernier_steps: no START or STOP edge"
+let t_arm = -1
+let t_clk = -1
+meas tran t_start1 when v(start)=$&half rise=1
+meas tran t_stop1 when v(stop)=$&half rise=1
+meas tran t_start when v(start)=$&half rise=2
+meas tran t_stop when v(stop)=$&half rise=2
+meas tran t_arm when v(xv.arm)=$&half fall=1 from=3n
+meas tran t_clk when v(clk)=$&half fall=2
+if (t_start1 < 0) | (t_stop1 < 0) | (t_start < 0) | (t_stop < 0)
+  echo "vernier_steps: a START or STOP edge is missing"
+  quit 1
+end
+if (t_arm < t_start1) | (t_clk < t_arm)
+  echo "vernier_steps: the lines were not reset between the conversions"
+  quit 1
+end
+let t_armed = -1
+meas tran t_armed when v(xv.arm)=$&half rise=1 from=$&t_clk
+if (t_armed < t_clk) | (t_armed > t_start)
+  echo "vernier_steps: ARM did not rise between CLK and the second launch"
   quit 1
 end
 let launch_lead_ps = (t_stop - t_start)*1e12
+let precharge_ns = (t_clk - t_arm)*1e9
+let arm_ns = (t_armed - t_clk)*1e9
 echo "launch_lead_ps = $&launch_lead_ps"
+echo "precharge_ns = $&precharge_ns"
+echo "arm_ns = $&arm_ns"
+
+* check that both lines ran to their ends in the first conversion
+let end_slow1 = -1
+let end_fast1 = -1
+meas tran end_slow1 when v(xv.ts62)=$&half rise=1
+meas tran end_fast1 when v(xv.tf62)=$&half rise=1
+if (end_slow1 < t_start1) | (end_fast1 < t_stop1) | (end_slow1 > t_arm) | (end_fast1 > t_arm)
+  echo "vernier_steps: the first conversion did not reach the last taps before the reset"
+  quit 1
+end
+
+* measure each tap of the second conversion from its own launch edge
 let k = 0
 while k < 63
   let at_slow = -1
   let at_fast = -1
-  meas tran at_slow when v(xv.ts$&k)=$&half rise=1
-  meas tran at_fast when v(xv.tf$&k)=$&half rise=1
+  meas tran at_slow when v(xv.ts$&k)=$&half rise=2
+  meas tran at_fast when v(xv.tf$&k)=$&half rise=2
   if (at_slow < t_start) | (at_fast < t_stop)
     echo "vernier_steps: tap $&k has no edge"
     quit 1
@@ -148,7 +192,7 @@ while k < 63
   let k = k + 1
 end
 
-* mean cell delays from taps 0 and 62
+* mean cell delays of the second conversion from taps 0 and 62
 let slow_cell_ps = (ts - ts_first)/62
 let fast_cell_ps = (tf - tf_first)/62
 let step_ps = slow_cell_ps - fast_cell_ps

@@ -45,7 +45,7 @@ xvtc vdd 0 inp inn clk vbn vcn start stop vtc
 xline_fast vdd 0 vbn tune_f vbn_fast line_bias
 vtunef tune_f_src 0 {tune_f}
 rtunef tune_f_src tune_f 10k
-xfirstp vdd 0 start lead0 leadtap0 vbn_fast arm delay_cell
+xfirstp vdd 0 start lead0 leadtap0 vbn_fast arm delay_cell_lead
 xfirstn vdd 0 stop mid0 midtap0 vbn_fast arm delay_cell_mid
 
 * line reset phase: the cells are precharged while CLK is high, as by the line reset

@@ -1,6 +1,7 @@
 # Static transfer from block runs
 
 source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] fullscale.tcl]
 
 # Encode T[62:0] (list index k is T[k]) as the mux-tree encoder does
 proc thermometer_code {bits} {
@@ -187,7 +188,7 @@ proc block_edges {curve steps detectors} {
 # with the VTC and line figures under curve and steps (needs spice_run.tcl)
 proc linearity_blocks {tag} {
     set curve [run_block $tag vtc]
-    set steps [run_block $tag vernier_steps]
+    set steps [run_steps $tag $curve]
     set detectors [run_block $tag detector_offsets]
     set result [block_edges $curve $steps $detectors]
     dict set result curve $curve

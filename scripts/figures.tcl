@@ -164,3 +164,22 @@ proc post_main {tag arguments compute outputs} {
     }
     print_figures $results $outputs
 }
+
+# Fit a least-squares line through two lists of numbers and return its slope
+# and intercept, or an empty list when every x is the same
+proc line_fit {xs ys} {
+    set count [llength $xs]
+    set xmean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set ymean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $xmean) ** 2}]
+        set sxy [expr {$sxy + ($x - $xmean) * ($y - $ymean)}]
+    }
+    if {$sxx == 0} {
+        return {}
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list $slope [expr {$ymean - $slope * $xmean}]]
+}

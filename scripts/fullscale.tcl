@@ -73,3 +73,37 @@ proc fullscale_from_edges {inputs} {
         gain_ps_per_mv $gain \
         zero_code [expr {$lead0_zero / $step + 1.0}]]
 }
+
+# Launch times of the first of two back-to-back conversions, in ns after CLK
+# falls, for an input of MIN_MV (the ramp's most negative level). START lags
+# there, so the slow line ends last and the lines have the least time to
+# precharge before the next conversion.
+proc first_launch {curve {min_mv -208.0}} {
+    set ramp [figure $curve ramp_ns]
+    set vin_low [figure $curve vin_0]
+    set dt_low [figure $curve dt_0]
+    set dt_zero [figure $curve dt_8]
+    if {[figure $curve vin_8] != 0.0} {
+        error "first_launch: vtc point 8 is at [figure $curve vin_8] mV, expected 0 mV"
+    }
+    if {$vin_low >= 0 || $min_mv >= 0} {
+        error "first_launch: inputs must be negative (vtc point 0 at $vin_low mV, ramp end at $min_mv mV)"
+    }
+    if {$ramp <= 0} {
+        error "first_launch: ramp is $ramp ns, it must be positive"
+    }
+
+    # Extrapolate the edge spacing linearly to the ramp's end and split it between the edges
+    set swing [expr {($dt_low - $dt_zero) * $min_mv / $vin_low / 1000.0}]
+    if {$swing >= 0} {
+        error "first_launch: STOP does not lead at $vin_low mV (dt_0 $dt_low ps, dt_8 $dt_zero ps)"
+    }
+    set stop_zero [expr {$ramp + $dt_zero / 1000.0}]
+    set start [expr {$ramp - $swing / 2.0}]
+    set stop [expr {$stop_zero + $swing / 2.0}]
+    if {$stop <= 0} {
+        error "first_launch: STOP would launch at $stop ns, before CLK falls"
+    }
+    return [dict create first_start_ns $start first_stop_ns $stop]
+}
+

@@ -53,7 +53,7 @@ proc idle_nodesets {netlist path} {
         # extra nodeset costs time there (224 against 894 nodesets gave the
         # same operating point, see doc/design_notes.rst)
         switch -- [lindex $words end] {
-            delay_cell - delay_cell_slow - delay_cell_mid {
+            delay_cell - delay_cell_slow - delay_cell_mid - delay_cell_lead {
                 lappend lines ".nodeset v([lindex $nets 1])=0"
                 incr cells
             }

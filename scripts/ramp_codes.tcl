@@ -69,3 +69,41 @@ proc late_decisions {decisions limit_ns} {
     }
     return [dict create late $late never $never latest_ns $latest latest $latest_name]
 }
+
+# Zero-input code of a ramp: a least-squares line through the samples whose
+# codes are off both ends, read at 0 mV. Half a code is added back, because a
+# code is the floor of the input's position on the code scale.
+proc ramp_zero_code {codes inputs_mv} {
+    if {[llength $codes] != [llength $inputs_mv]} {
+        error "ramp zero code: [llength $codes] codes for [llength $inputs_mv] inputs"
+    }
+    set xs {}
+    set ys {}
+    foreach code $codes input $inputs_mv {
+        set input [require_number "ramp input" $input]
+        if {![string is integer -strict $code]} {
+            error "ramp zero code: code $code is not an integer"
+        }
+        if {$code > 0 && $code < 63} {
+            lappend xs $input
+            lappend ys $code
+        }
+    }
+    set count [llength $xs]
+    if {$count < 3} {
+        error "ramp zero code: only $count samples lie between codes 0 and 63"
+    }
+
+    # Fit code against input
+    set line [line_fit $xs $ys]
+    if {![llength $line]} {
+        error "ramp zero code: every sample between the ends is at one input"
+    }
+    lassign $line slope intercept
+    if {$slope <= 0} {
+        error "ramp zero code: codes fall with input (slope $slope codes/mV)"
+    }
+    return [dict create \
+        zero_code [expr {$intercept + 0.5}] \
+        codes_per_mv $slope]
+}

@@ -87,10 +87,10 @@ if {[catch {exec getconf CLK_TCK} clock_ticks]} {
 }
 
 # Run one bench deck under this corner's header and netlist
-proc run_block {tag bench} {
+proc run_block {tag bench {replacements {}}} {
     global env
     set deck [file join $env(SIGNOFF_DIR) $bench.sp]
-    write_deck [file join $::project_root benches $bench.sp] $deck
+    write_deck [file join $::project_root benches $bench.sp] $deck $replacements
     puts "$tag: running $bench"
     set before [child_cpu_seconds]
     set figures [finish_run [start_run $deck] $deck]
@@ -99,4 +99,13 @@ proc run_block {tag bench} {
         puts [format "%s: %s took %.1f CPU s" $tag $bench [expr {$after - $before}]]
     }
     return $figures
+}
+
+# Launch the lines twice after a VTC run, the first time as late as the ramp allows (needs fullscale.tcl)
+proc run_steps {tag curve} {
+    set replacements {}
+    dict for {name value} [first_launch $curve] {
+        lappend replacements @$name@ [format %.4f $value]
+    }
+    return [run_block $tag vernier_steps $replacements]
 }

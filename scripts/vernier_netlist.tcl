@@ -29,7 +29,7 @@ lappend out "xbias_fast VDD VSS VBN TUNE_F vbn_fast line_bias"
 lappend out "xreset VDD VSS CLK end_slow end_fast arm line_reset"
 lappend out ""
 lappend out "* Mid-scale pair: $midscale mid-scale cells of eight steps each and one slow cell in the"
-lappend out "* STOP path against [expr {$midscale + 1}] fast cells in the START path, all biased from the fast"
+lappend out "* STOP path against [expr {$midscale + 1}] lead cells in the START path, all biased from the fast"
 lappend out "* line, so the unstarved shares cancel. The nominal [expr {8 * $midscale + 1}] steps read about 32,"
 lappend out "* because a nine-unit cell's restoring inverter trips closer to mid-supply on its slower ramp."
 set previous STOP
@@ -41,7 +41,7 @@ lappend out "xmid$midscale VDD VSS $previous mid$midscale midtap$midscale vbn_fa
 set stop_head mid$midscale
 set previous START
 for {set k 0} {$k <= $midscale} {incr k} {
-    lappend out "xlead$k VDD VSS $previous lead$k leadtap$k vbn_fast arm delay_cell"
+    lappend out "xlead$k VDD VSS $previous lead$k leadtap$k vbn_fast arm delay_cell_lead"
     set previous lead$k
 }
 set start_head $previous

@@ -21,22 +21,14 @@ proc vtc_fit {vin dt} {
     }
 
     # Fit the least-squares line
-    set xmean [expr {[tcl::mathop::+ {*}$xs] / $count}]
-    set ymean [expr {[tcl::mathop::+ {*}$ys] / $count}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $xmean) ** 2}]
-        set sxy [expr {$sxy + ($x - $xmean) * ($y - $ymean)}]
+    set line [line_fit $xs $ys]
+    if {![llength $line]} {
+        error "vtc_fit: every vin is the same ([lindex $xs 0] mV)"
     }
-    if {$sxx == 0} {
-        error "vtc_fit: every vin is the same ($xmean mV)"
-    }
-    set slope [expr {$sxy / $sxx}]
+    lassign $line slope intercept
     if {$slope <= 0} {
         error "vtc_fit: slope is $slope ps/mV, but dt must rise with vin"
     }
-    set intercept [expr {$ymean - $slope * $xmean}]
 
     # Take the worst deviation against the fitted range
     set vmin [tcl::mathfunc::min {*}$xs]

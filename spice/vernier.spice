@@ -9,7 +9,7 @@ xbias_fast VDD VSS VBN TUNE_F vbn_fast line_bias
 xreset VDD VSS CLK end_slow end_fast arm line_reset
 
 * Mid-scale pair: 4 mid-scale cells of eight steps each and one slow cell in the
-* STOP path against 5 fast cells in the START path, all biased from the fast
+* STOP path against 5 lead cells in the START path, all biased from the fast
 * line, so the unstarved shares cancel. The nominal 33 steps read about 32,
 * because a nine-unit cell's restoring inverter trips closer to mid-supply on its slower ramp.
 xmid0 VDD VSS STOP mid0 midtap0 vbn_fast arm delay_cell_mid
@@ -17,11 +17,11 @@ xmid1 VDD VSS mid0 mid1 midtap1 vbn_fast arm delay_cell_mid
 xmid2 VDD VSS mid1 mid2 midtap2 vbn_fast arm delay_cell_mid
 xmid3 VDD VSS mid2 mid3 midtap3 vbn_fast arm delay_cell_mid
 xmid4 VDD VSS mid3 mid4 midtap4 vbn_fast arm delay_cell_slow
-xlead0 VDD VSS START lead0 leadtap0 vbn_fast arm delay_cell
-xlead1 VDD VSS lead0 lead1 leadtap1 vbn_fast arm delay_cell
-xlead2 VDD VSS lead1 lead2 leadtap2 vbn_fast arm delay_cell
-xlead3 VDD VSS lead2 lead3 leadtap3 vbn_fast arm delay_cell
-xlead4 VDD VSS lead3 lead4 leadtap4 vbn_fast arm delay_cell
+xlead0 VDD VSS START lead0 leadtap0 vbn_fast arm delay_cell_lead
+xlead1 VDD VSS lead0 lead1 leadtap1 vbn_fast arm delay_cell_lead
+xlead2 VDD VSS lead1 lead2 leadtap2 vbn_fast arm delay_cell_lead
+xlead3 VDD VSS lead2 lead3 leadtap3 vbn_fast arm delay_cell_lead
+xlead4 VDD VSS lead3 lead4 leadtap4 vbn_fast arm delay_cell_lead
 
 * slow line
 xslow0 VDD VSS lead4 so0 ts0 vbn_slow arm delay_cell_slow

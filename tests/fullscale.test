@@ -101,4 +101,34 @@ test fullscale-3.9 {a zero test voltage fails} -body {
     fullscale_from_edges [dict merge $nominal {vtest_mv 0}]
 } -returnCodes error -result {fullscale: test voltage is 0.0 mV, it must be positive}
 
+# VTC figures as a run prints them: -160 mV at point 0, zero at point 8
+proc curve_figures {ramp_ns dt_low dt_zero {vin_low -160.0}} {
+    return [dict create ramp_ns [list $ramp_ns] vin_0 [list $vin_low] dt_0 [list $dt_low] \
+        vin_8 [list 0.0] dt_8 [list $dt_zero]]
+}
+
+
+test fullscale-4.1 {the first launch sits at the ramp end, START late and STOP early} -body {
+    set launch [first_launch [curve_figures 11.5 -3200 0]]
+    list [dict get $launch first_start_ns] [dict get $launch first_stop_ns]
+} -match near -result {13.58 9.42}
+
+test fullscale-4.2 {the zero-input spacing moves STOP alone} -body {
+    set launch [first_launch [curve_figures 5.0 -1500 100]]
+    list [dict get $launch first_start_ns] [dict get $launch first_stop_ns]
+} -match near -result {6.04 4.06}
+
+test fullscale-4.3 {a VTC that falls with input fails} -body {
+    first_launch [curve_figures 11.5 3200 0]
+} -returnCodes error -result {first_launch: STOP does not lead at -160.0 mV (dt_0 3200.0 ps, dt_8 0.0 ps)}
+
+test fullscale-4.4 {a missing ramp time fails} -body {
+    first_launch [dict remove [curve_figures 11.5 -3200 0] ramp_ns]
+} -returnCodes error -result {figure ramp_ns is missing}
+
+test fullscale-4.5 {a garbled spacing fails} -body {
+    first_launch [dict merge [curve_figures 11.5 -3200 0] {dt_0 -3.2ns}]
+} -returnCodes error -result {figure dt_0 is not a number (-3.2ns)}
+
+
 cleanupTests

@@ -84,11 +84,11 @@ test posts-3.3 {fullscale_post fails on a failed tap measure} -body {
 test posts-4.1 {convert_post on a clean ramp with timely decisions} -body {
     lassign [run_post convert_post [convert_log convert_good.log]] code output
     list $code [lsearch -inline [split $output \n] "ramp codes:*"] [lsearch -inline [split $output \n] "latest decision:*"] [printed_figures $output]
-} -match near -result {0 {ramp codes: 0 0 1 7 12 18 23 29 34 40 45 51 56 62 63 63} {latest decision: decide_1562} {errors 0 reversals 0 missing_ends 0 late_decisions 0 t_last_ns 16.35 power_mw 0.912}}
+} -match near -result {0 {ramp codes: 0 0 1 7 12 18 23 29 34 40 45 51 56 62 63 63} {latest decision: decide_1562} {errors 0 reversals 0 missing_ends 0 late_decisions 0 t_last_ns 16.35 power_mw 0.912 zero_code 32}}
 
 test posts-4.2 {convert_post counts a reversal and a missing 63} -body {
     convert_run convert_reversal.log
-} -match near -result {0 {errors 2 reversals 1 missing_ends 1 late_decisions 0 t_last_ns 16.35 power_mw 0.912}}
+} -match near -result {0 {errors 2 reversals 1 missing_ends 1 late_decisions 0 t_last_ns 16.35 power_mw 0.912 zero_code 30.8615}}
 
 test posts-4.10 {convert_post fails without power} -body {
     set log [convert_log convert_good.log]
@@ -107,15 +107,15 @@ test posts-4.4 {convert_post fails on a fractional code} -body {
 
 test posts-4.5 {a decision 34 ns after the sampling edge is an error although the codes are right} -body {
     convert_run convert_good.log {decide_1562 34.0}
-} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 34.0 power_mw 0.912}}
+} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 34.0 power_mw 0.912 zero_code 32}}
 
 test posts-4.6 {an early sample's late decision counts too} -body {
     convert_run convert_good.log {decide_3 30.5}
-} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 30.5 power_mw 0.912}}
+} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 30.5 power_mw 0.912 zero_code 32}}
 
 test posts-4.7 {a detector that never decided counts as late} -body {
     convert_run convert_good.log {decide_731 failed}
-} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 16.35 power_mw 0.912}}
+} -match near -result {0 {errors 1 reversals 0 missing_ends 0 late_decisions 1 t_last_ns 16.35 power_mw 0.912 zero_code 32}}
 
 test posts-4.8 {convert_post fails on a missing decision} -body {
     convert_run convert_good.log {decide_1062 absent}

@@ -110,4 +110,36 @@ test ramp_codes-6.5 {a decision before the sampling edge fails} -body {
     late_decisions {decide_0 12.0 decide_1 -0.5} 30
 } -returnCodes error -result {decision decide_1 comes before its sampling edge (-0.5 ns)}
 
+# Inputs of the converter's 16-sample ramp over 416 mV
+set ramp_inputs [lmap k {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {416.0 * ($k / 15.0 - 0.5)}}]
+
+test ramp_codes-7.1 {an ideal 5 mV quantizer centred on code 32 reads 32} -body {
+    ramp_zero_code {0 0 1 7 12 18 23 29 34 40 45 51 56 62 63 63} $ramp_inputs
+} -match near -result {zero_code 31.999999999999993 codes_per_mv 0.19869553523399672}
+
+test ramp_codes-7.2 {the same quantizer eight codes low reads 24} -body {
+    dict get [ramp_zero_code {0 0 0 0 4 10 15 21 26 32 37 43 48 54 60 63} $ramp_inputs] zero_code
+} -match near -result 23.999999999999996
+
+test ramp_codes-7.3 {a ramp through a smaller gain keeps its zero code} -body {
+    set codes [lmap input $ramp_inputs {expr {max(0, min(63, int(floor(32.0 + $input / 10.0))))}}]
+    dict get [ramp_zero_code $codes $ramp_inputs] zero_code
+} -match near -result 32.0
+
+test ramp_codes-7.4 {a falling ramp fails} -body {
+    ramp_zero_code [lreverse {0 0 1 7 12 18 23 29 34 40 45 51 56 62 63 63}] $ramp_inputs
+} -returnCodes error -match glob -result {ramp zero code: codes fall with input*}
+
+test ramp_codes-7.5 {a ramp that only clips fails} -body {
+    ramp_zero_code {0 0 0 0 0 0 0 5 63 63 63 63 63 63 63 63} $ramp_inputs
+} -returnCodes error -result {ramp zero code: only 1 samples lie between codes 0 and 63}
+
+test ramp_codes-7.6 {a missing input fails} -body {
+    ramp_zero_code {0 0 1 7 12 18 23 29 34 40 45 51 56 62 63 63} [lrange $ramp_inputs 1 end]
+} -returnCodes error -result {ramp zero code: 16 codes for 15 inputs}
+
+test ramp_codes-7.7 {a garbled code fails} -body {
+    ramp_zero_code {0 0 1 7 12 18 23 29 3x 40 45 51 56 62 63 63} $ramp_inputs
+} -returnCodes error -result {ramp zero code: code 3x is not an integer}
+
 cleanupTests
