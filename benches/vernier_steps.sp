@@ -13,24 +13,31 @@ vtune_f tune_f_src 0 {tune_f}
 rtune_s tune_s_src tune_s 10k
 rtune_f tune_f_src tune_f 10k
 
-* sampling clock at 25 MHz: falls at 2 ns and 42 ns
-vclk clk_src 0 pulse({vdd} 0 2n 100p 100p 19.9n 40n)
-rclk clk_src clk 50
-
 * Launch twice, back to back. The first conversion ends as late as the ramp's
 * most negative input (130% of full scale) makes it, which leaves the least time
-* to precharge. The bench writes these two times from its VTC run. The second
-* conversion, the one measured, launches START 3 ns after CLK falls and STOP 4 ns
-* later, so that START leads at every stage.
+* to precharge. The bench writes its two launch times, in ns after CLK falls,
+* from its VTC run. The second conversion, the one measured, launches START 2 ns
+* after CLK falls and STOP 4 ns later, so that START leads at every stage.
 .param first_start_ns=@first_start_ns@ first_stop_ns=@first_stop_ns@
-.param t1_start={2n + first_start_ns*1n} t1_stop={2n + first_stop_ns*1n}
-vstart start_src 0 pwl(0 0 {t1_start} 0 {t1_start+0.1n} {vdd} 22n {vdd} 22.1n 0 45n 0 45.1n {vdd})
-vstop stop_src 0 pwl(0 0 {t1_stop} 0 {t1_stop+0.1n} {vdd} 22n {vdd} 22.1n 0 49n 0 49.1n {vdd})
+
+* The lines only wait, armed, between the first CLK fall and the first launch,
+* so that wait is cut to 2 ns and every later edge moves earlier with it.
+* Everything from the first launch on keeps the timing of a 25 MHz clock.
+.param shift={max(0, first_stop_ns - 2)*1n}
+.param t1_start={1n + first_start_ns*1n - shift} t1_stop={1n + first_stop_ns*1n - shift}
+.param t_rise={21n - shift} t_fall={41n - shift}
+
+* sampling clock: falls at 1 ns, then rises and falls 20 ns and 40 ns after the first conversion's own CLK fall
+vclk clk_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {t_rise} 0 {t_rise+0.1n} {vdd} {t_fall} {vdd} {t_fall+0.1n} 0)
+rclk clk_src clk 50
+
+vstart start_src 0 pwl(0 0 {t1_start} 0 {t1_start+0.1n} {vdd} {t_rise} {vdd} {t_rise+0.1n} 0 {t_fall+2n} 0 {t_fall+2.1n} {vdd})
+vstop stop_src 0 pwl(0 0 {t1_stop} 0 {t1_stop+0.1n} {vdd} {t_rise} {vdd} {t_rise+0.1n} 0 {t_fall+6n} 0 {t_fall+6.1n} {vdd})
 rstart start_src start_in 1k
 rstop stop_src stop_in 1k
 
 * marks the second conversion for the stop condition
-vmark mark 0 pwl(0 0 44n 0 44.1n 1)
+vmark mark 0 pwl(0 0 {t_fall+1.5n} 0 {t_fall+1.6n} 1)
 
 * drivers, two inverters in each path as at the VTC output
 xstart1n start_mid start_in 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -137,7 +144,7 @@ meas tran t_start1 when v(start)=$&half rise=1
 meas tran t_stop1 when v(stop)=$&half rise=1
 meas tran t_start when v(start)=$&half rise=2
 meas tran t_stop when v(stop)=$&half rise=2
-meas tran t_arm when v(xv.arm)=$&half fall=1 from=3n
+meas tran t_arm when v(xv.arm)=$&half fall=1 from=2n
 meas tran t_clk when v(clk)=$&half fall=2
 if (t_start1 < 0) | (t_stop1 < 0) | (t_start < 0) | (t_stop < 0)
   echo "vernier_steps: a START or STOP edge is missing"
