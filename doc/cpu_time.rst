@@ -8,7 +8,7 @@ A whole-converter run of ngspice holds about 2.5 GB, because every kit device in
 Benches in CI
 -------------
 
-Times measured on the current sources on the 8-core machine, with up to eight runs sharing it (``signoff run -j 8`` and ``signoff sim`` at several corners at once), so they are upper figures.
+The block-run times are the per-run lines of the clean-clone run at commit 0d3220d (two cores, two runs at once, other runs on the remaining cores at times). The other times were measured on earlier sources on the 8-core machine, with up to eight runs sharing it, so they are upper figures.
 
 .. list-table::
    :header-rows: 1
@@ -25,17 +25,17 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 3 (tt, ss_cold, ff_hot)
      - 35 min
      - 40
-   * - fullscale (``vtc`` and ``vernier_steps``, no bypass, 20 ps step argument on the lines, 25 ps on the VTC)
-     - 1.6 to 2.3 min
-     - 2.3 GB (``vernier_steps``)
+   * - fullscale (``vtc`` and ``vernier_steps`` with two launches of the lines, KLU without bypass, 20 ps step argument on the lines, 25 ps on the VTC)
+     - 3.4 to 4.0 min
+     - 2.4 GB (``vernier_steps``)
      - 3
-     - 6 min
+     - about 11 min
      - 10
-   * - linearity (``vtc`` 0.4 min, ``vernier_steps`` 1.3 to 1.9 min, ``detector_offsets`` 1.1 to 1.6 min)
-     - 2.8 to 4 min
-     - 2.3 GB (``vernier_steps``), 1.6 GB (``detector_offsets``)
+   * - linearity (``vtc`` 0.5 min, ``vernier_steps`` 2.9 to 4.0 min, ``detector_offsets`` 1.5 to 1.9 min)
+     - 4.8 to 6.1 min
+     - 2.4 GB (``vernier_steps``), 1.6 GB (``detector_offsets``)
      - 13 (three corners and 10 mismatch samples at tt)
-     - about 45 min
+     - about 73 min
      - 16
    * - vtc
      - 0.4 min
@@ -56,10 +56,10 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      - 0.4 min
      - 1
    * - model (``vtc``, ``vernier_steps``, ``detector_offsets``, ``.noise`` of one half-cell, Icarus on 4096 samples, SNDR)
-     - 2.8 to 4 min
-     - 2.3 GB (``vernier_steps``)
+     - 5.6 to 6.3 min
+     - 2.4 GB (``vernier_steps``)
      - 3, and 3 more for the planted fault ``model_mid_source_wide`` (sndr is a three-corner row)
-     - about 21 min
+     - about 35 min
      - 16
    * - encoder_sim (Icarus)
      - 1 s
@@ -83,7 +83,7 @@ Times measured on the current sources on the 8-core machine, with up to eight ru
      -
      -
      -
-     - about 120 min by these upper figures
+     - about 170 in the clean-clone run at commit 0d3220d min
      -
 
 The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
@@ -155,6 +155,26 @@ After the trip PMOS was resized, the comparison was repeated on the drawn core a
 
 Both runs give no error at any corner, and the latest decisions agree within 0.11 ns. The clean-clone run with bypass read 0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63 at tt, 0 0 0 0 0 5 12 20 27 33 40 47 53 60 63 63 at ss_cold and 0 1 7 11 16 21 26 31 36 41 46 50 55 60 63 63 at ff_hot, so the codes agree within one code at every corner and the bypass condition holds.
 
+After the precharge change (cells with wider precharge devices and the lead cells), ``convert`` without bypass (``.options klu`` only, ``signoff sim`` on a copy of the sources outside the repository, three runs at once on three cores beside the clean-clone run) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes without bypass
+     - Latest decision with and without (ns)
+   * - tt
+     - 0 0 0 4 10 16 22 28 35 41 47 53 58 63 63 63
+     - 15.81 and 15.88
+   * - ss_cold
+     - 0 0 0 4 10 15 21 28 33 39 45 51 57 63 63 63
+     - 29.26 and 29.30
+   * - ff_hot
+     - 0 2 6 11 16 21 26 31 36 42 46 51 56 60 63 63
+     - 9.71 and 9.76
+
+With bypass the clean-clone run read ``0 0 0 4 10 16 22 28 35 41 47 53 59 63 63 63`` at tt, ``0 0 0 3 9 16 21 28 33 40 45 51 57 63 63 63`` at ss_cold and ``0 2 7 12 17 21 26 31 36 41 46 50 55 60 63 63`` at ff_hot. Both runs give no error at any corner, the codes agree within one code and the latest decisions within 0.07 ns, so the bypass condition holds on the changed cells.
+
 Shorter block runs
 ------------------
 
@@ -178,6 +198,11 @@ Three changes cut the block runs that ``linearity``, ``model`` and ``fullscale``
 
 ``signoff sim signoff/lanetimeadc.toml linearity --corner tt`` with all three changes then read DNL 0.0378 LSB, INL 0.335 LSB and full scale 298.04 mV (0.0384, 0.327 and 297.99 in the clean-clone run), and at ss_cold 0.0174 LSB, 0.123 LSB and 296.46 mV (0.0167, 0.121 and 296.49). Over the 10 mismatch samples at tt the worst DNL read 0.738 LSB (sample 9) against 0.733 LSB, with no missing code. These runs shared two cores with up to six other runs, so their 3.3 to 4 CPU minutes a run are upper figures.
 
+Back-to-back block runs
+-----------------------
+
+``vernier_steps`` launches the lines twice, so it simulates about 55 to 60 ns where the single launch took 20 to 33 ns. At tt ``.options klu`` cut one run from 296 to 169 CPU s (three runs sharing the machine) with every printed figure the same to six digits. Cutting the armed wait before the first launch to 2 ns saves about 12% of the simulated time; against the run before it the step moved by at most 0.1% and the zero-input code by at most 0.03 LSB. A 25 ps step argument saved about 10% more but moved the step at ss_cold by 0.5%, and KLU in the VTC deck saved 6%, so neither was taken.
+
 Finer step
 ----------
 
@@ -199,6 +224,10 @@ Whole CI run
      - 69 min 44 s, 137.2 CPU minutes (8117 s user, 114 s system), peak 2.5 GB a process; 227 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``convert_corners`` open, at ss_cold), with all three planted faults caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. This is under the 140 CPU minutes allowed and over the 110 aimed at.
    * - The sources of this landing (shorter block runs, model fault in CI, trip PMOS at W=14 L=0.65), ``/usr/bin/time taskset -c 0,1 bash .ci/run`` on a clean clone with an empty HOME, with other runs on cores 2 to 7
      - 52 min 14 s, 93.3 CPU minutes (5487 s user, 112 s system), peak 2.5 GB a process; 259 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for ``lanetimeadc``, ``bias_core``, ``vtc_clock`` and ``vtc_half``, with all four planted faults caught.
+   * - The precharge change at commit 5544b50 (two launches in ``vernier_steps``), the same command, with up to six design runs of the crossings on cores 2 to 7
+     - 88 min 24 s, 158.5 CPU minutes (9384 s user, 126 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. The 22 ``vernier_steps`` runs took 79 CPU minutes of it (216 s each on average), over the 140 CPU minutes allowed.
+   * - The sources of this landing (commit 0d3220d, armed wait of ``vernier_steps`` cut), the same command, with three design runs on cores 5 to 7 for its first 25 minutes
+     - 94 min 45 s, 169.8 CPU minutes (10071 s user, 119 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. This is over the 140 CPU minutes allowed and the 80 minutes aimed at on 2 cores (``signoff/pending``, ``ci_cpu``). The 19 ``vernier_steps`` runs of the spec group took 66 CPU minutes.
 
 Design benches outside CI
 -------------------------

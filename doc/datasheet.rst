@@ -99,14 +99,14 @@ Timing of a conversion
      - The top-plate precharge opens (the sampling instant), the input switches open, the bottom plates go to VSS and the discharge sources turn on.
    * - 5.57 ns at tt (2.76 to 11.51 ns over the corners)
      - At zero input both top plates reach the trip level. A larger VINP gives an earlier START and a higher code.
-   * - up to 15.64 ns at tt (9.56 to 28.88 ns over the corners)
+   * - up to 15.81 ns at tt (9.71 to 29.26 ns over the corners)
      - The edges run down the lines, and the last detector decides. Every decision must come within 30 ns, which leaves the encoder 10 ns for its input path and setup.
    * - 20 ns
-     - CLK rises. The top plates precharge to VDD and the bottom plates track the input. The falling edges launched by the VTC reset the lines behind the rising ones.
+     - CLK rises. The top plates precharge to VDD and the bottom plates track the input. Once both line ends have fired, ``line_reset`` pulls ARM low after its hold-off, and every cell of the lines is precharged until CLK falls.
    * - 40 ns
      - CLK falls. The encoder registers code[5:0] from T[62:0], and the next sample is taken.
 
-The decision times come from ``convert`` with the drawn VTC core and bias extracted. Every decision falls within 30 ns at the three corners.
+The decision times come from ``convert`` with the drawn VTC core and bias extracted. Every decision falls within 30 ns at the three corners. A late conversion leaves the least time to precharge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV), ARM falls 2.50 ns before CLK (``fullscale``, ``precharge_ns``), and with half that time the zero-input code of the next conversion moved by 0.04 LSB (a design run with the second sampling edge 1.27 ns early).
 
 Results
 -------
@@ -132,30 +132,37 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - Latest detector decision after CLK falls
      - 30 ns
-     - 15.64 ns
-     - 28.88 ns
-     - 9.56 ns
+     - 15.81 ns
+     - 29.26 ns
+     - 9.71 ns
+     - convert
+     - extracted
+   * - Zero-input code read off the ramp (32 ideal)
+     - 29 to 35
+     - 32.00
+     - 30.80
+     - 33.99
      - convert
      - extracted
    * - Supply power at 25 MS/s
      - 1.2 mW at tt
-     - 1.175 mW
-     - 0.895 mW
-     - 1.852 mW
+     - 1.196 mW
+     - 0.918 mW
+     - 1.887 mW
      - convert
      - extracted
    * - Full scale times 1.8 V/VDD
      - 288 to 352 mVpp
-     - 297.6 mVpp
-     - 329.4 mVpp
-     - 338.0 mVpp
+     - 295.3 mVpp
+     - 331.3 mVpp
+     - 333.8 mVpp
      - fullscale
      - extracted
    * - VTC deviation from its best-fit line, of the delay range
      - 1%
-     - 0.055%
-     - 0.006%
-     - 0.41%
+     - 0.0553%
+     - 0.00596%
+     - 0.402%
      - vtc
      - extracted
    * - VTC gain
@@ -181,14 +188,14 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - DNL, largest magnitude
      - 0.8 LSB
-     - 0.038 LSB
-     - 0.017 LSB
-     - 0.110 LSB
+     - 0.046 LSB
+     - 0.013 LSB
+     - 0.109 LSB
      - linearity
      - extracted
    * - DNL, worst of 10 mismatch samples
      - 0.8 LSB
-     - 0.737 LSB
+     - 0.736 LSB
      -
      -
      - linearity
@@ -202,16 +209,16 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - INL, largest magnitude
      -
-     - 0.32 LSB
-     - 0.12 LSB
-     - 0.83 LSB
+     - 0.36 LSB
+     - 0.11 LSB
+     - 0.77 LSB
      - linearity
      - extracted
    * - SNDR, 5.902 MHz at -1 dBFS, 4096 samples
      - 31 dB
-     - 35.55 dB
-     - 36.06 dB
-     - 34.01 dB
+     - 35.26 dB
+     - 36.01 dB
+     - 34.04 dB
      - model
      - model
    * - Model full scale against the transistors'
@@ -237,16 +244,16 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - Zero-input code (32 ideal)
      -
-     - 31.6
-     - 31.0
-     - 33.5
+     - 31.99
+     - 31.03
+     - 34.15
      - fullscale
      - extracted
    * - Vernier step
      -
-     - 49.1 ps
-     - 91.4 ps
-     - 29.4 ps
+     - 48.7 ps
+     - 92.0 ps
+     - 29.0 ps
      - fullscale
      - schematic lines
    * - Encoder setup and hold slack, slow and fast Liberty, 5% derate
@@ -321,7 +328,8 @@ Open items
 ----------
 
 - At the crossings of the supply, temperature and R and C ranges (``doc/crossings.rst``), the full scale leaves its limits, because the cells' step follows the supply more than the VTC gain does.
-- The DNL stretch goal of 0.5 LSB under mismatch is missed (0.737 LSB).
-- The zero-input code at ff_hot sits 1.53 LSB from 32, just outside the 1.5 LSB of the plan.
+- The DNL stretch goal of 0.5 LSB under mismatch is missed (0.736 LSB).
+- The zero-input code of the block runs at ff_hot sits 2.15 LSB from 32, outside the 1.5 LSB of the plan.
+- At ff, -40 C and 1.62 V the whole converter's operating point leaves its bias unsettled, and the first samples of the ramp read high (``doc/crossings.rst``).
 
 ``signoff/pending`` lists every open item with its reason.

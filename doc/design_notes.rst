@@ -324,8 +324,43 @@ Attempts that did not land, all on the drawn core at ss_cold unless said otherwi
 
 **Drawn cells deleted by make.** ``make layout`` writes each block's picture from its GDS, which comes from the block's ``.mag``. Make treated the ``.mag`` files as intermediates of the pictures and deleted them, so a clean build had no layouts for sign-off. They are now marked secondary in the Makefile.
 
+Precharge between conversions
+-----------------------------
+
+**Mid-scale cells not precharged at ss_cold.** ``line_reset`` pulls ARM low only once both line ends have fired and the hold-off chain has run, so a late conversion leaves little time before the next sampling edge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV, START latest), ARM fell 2.7 ns before CLK. The nine-unit mid-scale cells precharged through a PMOS of W=0.84 and needed about 10 ns, so their starved nodes started the next conversion low. In a conversion that followed that one, the delay from STOP to the first fast tap read 2172 ps instead of 4058 ps, about 20 LSB short, and ``fullscale`` stopped on "START does not lead at tap 62". In the whole converter the ramp read ``0 0 0 0 0 5 12 20 27 33 40 47 53 60 63 63`` at ss_cold, a zero-input code of 23.25, and the precharge time, and with it the error, depended on the previous sample. The block runs had launched the lines once from the operating point, so they never saw it.
+
+``vernier_steps`` now launches the lines twice on a 25 MHz clock, and ``fullscale``, ``linearity`` and ``model`` read the second launch. The first conversion ends as late as the ramp's most negative input makes it (its launch times come from the same bench's VTC run), so the measured conversion follows the shortest precharge the ramp allows. A third and a fourth launch at tt repeated the second within 0.4 ps at tap 0 and in the mean cell delays, so one conversion reaches the steady state. The first conversion after the operating point differs: the node between the arming and input switches starts near 0.07 V there but at -0.19 V after a conversion, because ARM's falling edge pushes it below VSS while it floats. At arming it then takes more charge from the starved node, and every cell runs about 3% faster than after the operating point.
+
+Three sizings were compared at ss_cold with ``signoff sim`` of ``fullscale`` on copies of the sources outside the repository, each after the late first conversion and after an early one launched 1 ns after CLK falls (zero code / step):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Precharge PMOS
+     - After a late conversion (2.5 to 2.7 ns of precharge)
+     - After an early conversion (15 ns)
+   * - mid-scale W=4, slow and fast W=0.84
+     - 31.45 / 91.41 ps
+     - 31.35 / 91.75 ps
+   * - mid-scale W=7.56 (two fingers), slow and fast W=0.84
+     - 31.72 / 91.28 ps
+     - 31.61 / 91.60 ps
+   * - mid-scale W=7.56 (two fingers), slow and fast W=1.68
+     - 31.38 / 92.03 ps
+     - 31.38 / 92.06 ps
+
+The slow and fast cells also needed more than 2.5 ns at W=0.84, which showed in the step. With W=1.68 in the slow and fast cells and two fingers of 3.78 in the mid-scale cells, every starved node settles with about the same time constant. With the second sampling edge moved 1.27 ns earlier, which halves the precharge time, the zero code moved by 0.04 LSB and the step by 0.14%.
+
+The wider precharge moved the zero code at ff_hot from 33.79 to 34.95, because a precharge PMOS leaves channel charge on its starved node as ARM rises, in proportion to its width, and the mid-scale cells now had 23.5 um more of it than the five fast cells of the START path. Those five cells are now ``delay_cell_lead``, a fast cell with a precharge of W=6.38 in two fingers, so that both paths of the mid-scale pair carry 31.9 um. The zero code then read 31.96, 31.04 and 34.12 at tt, ss_cold and ff_hot (``fullscale`` design runs, before the armed wait of the block runs was cut).
+
+In the clean-clone run of the finished change the whole converter's ramp reads ``0 0 0 3 9 16 21 28 33 40 45 51 57 63 63 63`` at ss_cold (zero-input code 30.80, against 23.25 before), and ``convert`` prints that zero-input code, read off a line fitted to its ramp, for the project's ``convert_zero_code`` row (29 to 35 at every corner). The wider devices add junction capacitance to every cell and gate load to ARM, so the latest decision at ss_cold moved from 28.88 to 29.26 ns and the supply power at tt from 1.175 to 1.196 mW, 0.004 mW inside the specification's 1.2 mW.
+
+The two launches made ``vernier_steps`` the largest share of CI, 22 runs of about 3.6 CPU minutes each in the first clean-clone run. KLU (43% less CPU than the default solver, the same figures to six digits) is in the deck, and the armed wait between the first CLK fall and the first launch, which no figure depends on, is cut to 2 ns, with every later edge moved with it. That kept the precharge time at ss_cold (2.50 ns) and moved the step by at most 0.1% and the zero code by at most 0.03 LSB at the three corners, for about 12% less simulated time. A 25 ps step argument saved about 10% more but moved the step at ss_cold by 0.5%, so it was not taken.
+
 Open
 ----
+
+**Operating point at ff, -40 C and 1.62 V.** After the precharge change the whole converter's direct operating point, and then dynamic gmin stepping, failed at this crossing, and true gmin stepping gave a point from which the bias drifts for more than 125 ns (VBN from 1.155 to 0.866 V, the line biases from 0.68 to 0.99 V), so the first samples of ``convert`` read high. Nodesets on VBN and both line biases, ``itl1=500`` and source stepping in place of gmin stepping all gave the same point. The cause was not found. The sources before the change reached a settled point there by dynamic gmin stepping.
 
 **Full scale across corners.** The normalized full scale reads 305, 337 and 335 mVpp at tt, ss_cold and ff_hot (``fullscale``, schematic), so the two extremes sit about 10% above tt. It does not come from the line bias, whose diode current over the master current reads 1.672, 1.672 and 1.686 at the three corners in an operating point of ``line_bias`` alone. The likely cause, not yet separated by a run, is the restoring inverter, whose delay after the starved node crosses mid-supply depends on the ramp rate, so it adds a little to a slow cell that does not scale with the MIM count. The full scale was centred between the corners with the fixed share of ``line_bias`` (MPF), and each extreme keeps about 4% of margin to its limit.
 

@@ -4,10 +4,10 @@ lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wea
 
 The full scale is 320 mVpp differential at 1.8 V around a 0.5 V input common mode, and it grows in proportion to VDD. The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
 
-The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process and temperature.
+The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process and temperature. The nine-unit mid-scale cells have a wider precharge device, and so do the five lead cells of the START path, so that every cell is precharged before the next sampling edge even after the latest conversion at ss_cold.
 
 ```
-VINP --1k--+                                    +--> START --> 5 fast cells -----------------> slow line (63 two-unit cells) --TAP--> D
+VINP --1k--+                                    +--> START --> 5 lead cells -----------------> slow line (63 two-unit cells) --TAP--> D
            |  vtc_half (P) -- trip inverter ----+                                                                    63 x phase_det --> T[62:0] --> encoder --> CODE[5:0]
 VINN --1k--+  vtc_half (N) -- trip inverter ----+--> STOP  --> 4 nine-unit cells, 1 two-unit --> fast line (63 one-unit cells) --TAP--> CLK
 CLK -----> vtc_clock (sampling phases)                                                                              CLK --> encoder register
@@ -23,49 +23,51 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The 200-sample offset comes from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The 200-sample offset comes from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
 ```
-tt       0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63
-ss_cold  0 0 0 0 0 5 12 20 27 33 40 47 53 60 63 63
-ff_hot   0 1 7 11 16 21 26 31 36 41 46 50 55 60 63 63
+tt       0 0 0 4 10 16 22 28 35 41 47 53 59 63 63 63
+ss_cold  0 0 0 3 9 16 21 28 33 40 45 51 57 63 63 63
+ff_hot   0 2 7 12 17 21 26 31 36 41 46 50 55 60 63 63
 ```
 
 | Parameter | Limit | Min | Typ (tt) | Max | Run | Source |
 |---|---|---|---|---|---|---|
 | Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | extracted |
-| Latest detector decision after the sampling edge | 30 ns | 9.56 ns (ff_hot) | 15.64 ns | 28.88 ns (ss_cold) | convert | extracted |
-| Supply power at 25 MS/s | 1.2 mW at tt | 0.895 mW (ss_cold) | 1.175 mW | 1.852 mW (ff_hot) | convert | extracted |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 297.6 mVpp (tt) | 297.6 mVpp | 338.0 mVpp (ff_hot) | fullscale | extracted |
-| VTC deviation from its best-fit line | 1% of range | 0.006% (ss_cold) | 0.055% | 0.41% (ff_hot) | vtc | extracted, as the specification judges it |
+| Latest detector decision after the sampling edge | 30 ns | 9.71 ns (ff_hot) | 15.81 ns | 29.26 ns (ss_cold) | convert | extracted |
+| Zero-input code read off the ramp (32 ideal) | 29 to 35 | 30.80 (ss_cold) | 32.00 | 33.99 (ff_hot) | convert | extracted |
+| Supply power at 25 MS/s | 1.2 mW at tt | 0.918 mW (ss_cold) | 1.196 mW | 1.887 mW (ff_hot) | convert | extracted |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 295.3 mVpp (tt) | 295.3 mVpp | 333.8 mVpp (ff_hot) | fullscale | extracted |
+| VTC deviation from its best-fit line | 1% of range | 0.00596% (ss_cold) | 0.0553% | 0.402% (ff_hot) | vtc | extracted, as the specification judges it |
 | Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
 | Input-referred offset sigma, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
-| DNL | 0.8 LSB | 0.017 LSB (ss_cold) | 0.038 LSB | 0.110 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.425 LSB | | 0.737 LSB | linearity | extracted core, schematic lines |
+| DNL | 0.8 LSB | 0.013 LSB (ss_cold) | 0.046 LSB | 0.109 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.424 LSB | | 0.736 LSB | linearity | extracted core, schematic lines |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
-| INL | | 0.12 LSB (ss_cold) | 0.32 LSB | 0.83 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.01 dB (ff_hot) | 35.55 dB | 36.06 dB (ss_cold) | model | model fitted to block runs |
+| INL | | 0.11 LSB (ss_cold) | 0.36 LSB | 0.77 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.04 dB (ff_hot) | 35.26 dB | 36.01 dB (ss_cold) | model | model fitted to block runs |
 | Model full scale against the transistors' | 3% at tt | | 0.03% | | model | model against block runs |
 | Input-referred noise, estimate from .noise | | 0.66 mV rms (ss_cold) | 0.76 mV rms | 0.97 mV rms (ff_hot) | model | extracted core, .noise estimate |
 | Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0011% (ff_hot) | startup | extracted |
 | VTC gain | | 5.05 ps/mV (ff_hot) | 10.56 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
 | Zero-input ramp (CLK fall to START at zero input) | | 2.76 ns (ff_hot) | 5.57 ns | 11.51 ns (ss_cold) | vtc | extracted |
-| Vernier step | | 29.4 ps (ff_hot) | 49.1 ps | 91.4 ps (ss_cold) | fullscale | schematic lines |
-| Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 160 and 111 ps | 279 and 187 ps (ss_cold) | fullscale | schematic lines |
-| Zero-input code (32 ideal) | | 31.0 (ss_cold) | 31.6 | 33.5 (ff_hot) | fullscale | extracted core, schematic lines |
+| Vernier step | | 29.0 ps (ff_hot) | 48.7 ps | 92.0 ps (ss_cold) | fullscale | schematic lines |
+| Slow and fast cell delays | | 106 and 77 ps (ff_hot) | 157 and 109 ps | 276 and 184 ps (ss_cold) | fullscale | schematic lines |
+| Zero-input code (32 ideal) | | 31.03 (ss_cold) | 31.99 | 34.15 (ff_hot) | fullscale | extracted core, schematic lines |
+| Precharge time left before the next sampling edge, after the ramp's most negative input | | 2.50 ns (ss_cold) | 18.77 ns | 19.43 ns (ff_hot) | fullscale | schematic lines |
 | Encoder setup and hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | | 1.68 and 0.62 ns | | encoder_flow | routed, extracted |
 | Encoder setup and hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | | 7.84 and 0.19 ns | | encoder_flow | routed, extracted |
 | Encoder route violations, cell area, power at 25 MHz | 0 | | 0, 1660 um2, 0.035 mW | | encoder_flow | routed; power vectorless at tt |
 | Encoder testbench failures and unknown outputs after reset | 0 | | 0 and 0 | | encoder_sim | RTL in Icarus |
 | Area: vtc_half, vtc_clock, bias_core | | | 2643.1, 116.9 and 2761.0 um2 | | `signoff/vtc_half.toml` and the others | drawn |
 
-The resized trip PMOS of `vtc_half` (W=14 L=0.65) took the zero-input ramp at ss_cold from 13.54 to 11.51 ns, so the latest decision there is now 28.88 ns with no error (`doc/design_notes.rst`, trip PMOS for the ss_cold pedestal).
+The block runs of `fullscale`, `linearity` and `model` launch the lines twice on the 25 MHz clock and read the second launch, which follows a conversion of the ramp's most negative input, the conversion that leaves the least time to precharge. At ss_cold that time is 2.50 ns, and halving it moved the zero-input code by 0.04 LSB (`doc/design_notes.rst`, precharge between conversions).
 
-The stretch rows read 0.737 LSB for DNL under mismatch (missed) and 35.55 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
+The stretch rows read 0.736 LSB for DNL under mismatch (missed) and 35.26 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
 
-`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the present drawn core a run without bypass gave codes within one code and a latest decision within 0.11 ns at every corner (`doc/cpu_time.rst`). `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines and 25 ps on the VTC; a run with a five times smaller step reads the full scale 1.4% higher at tt.
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the present sources a run without bypass gave codes within one code and a latest decision within 0.07 ns at every corner (`doc/cpu_time.rst`). `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines and 25 ps on the VTC; a run with a five times smaller step read the full scale 1.4% higher at tt on the single-launch deck that came before the two launches, and was not repeated since.
 
 `model_agreement` compares the model's full scale with a transistor full scale taken from the same block runs, so it checks how the model is built rather than the blocks themselves (`signoff/pending`, `model_reference`). The noise figure is an estimate from a `.noise` run of one half-cell (discharge current noise over the ramp, and kT/C of the top-plate reset and the bottom-plate sample), without line jitter or detector noise.
 
@@ -75,10 +77,10 @@ At the crossings of the specification's ranges (`doc/crossings.rst`) the full sc
 
 | Bench | Purpose | Runs in CI | CPU a run |
 |---|---|---|---|
-| convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
-| fullscale | VTC curve and one launch of the lines: full scale over VDD, both cell delays, zero-input code | tt, ss_cold, ff_hot | about 2 min |
-| linearity | VTC curve, one launch of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 3 min |
-| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 3 min |
+| convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, zero-input code read off the ramp, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
+| fullscale | VTC curve and two launches of the lines at 25 MHz, the measured one after a conversion of the ramp's most negative input: full scale over VDD, both cell delays, zero-input code, precharge time left | tt, ss_cold, ff_hot | about 4 min |
+| linearity | VTC curve, the same two launches of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 6 min |
+| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 6 min |
 | vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.4 min |
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
@@ -105,9 +107,9 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 80c6cd9 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
+`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 0d3220d (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 52 minutes 14 seconds on 2 cores (`taskset -c 0,1`) and 93.3 CPU minutes, printed 259 passed, 0 failed, and passed with `SIGNOFF PASS` for all four configurations (`doc/cpu_time.rst`).
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 94 min 45 s on 2 cores (`taskset -c 0,1`) and 169.8 CPU minutes, printed 271 passed, 0 failed, and passed with `SIGNOFF PASS` for all four configurations (`doc/cpu_time.rst`). That is over the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself, because `vernier_steps` now runs two conversions (`signoff/pending`, `ci_cpu`).
 
 ## Documents
 
@@ -128,7 +130,7 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 | bias_core | xschem, drawn (`layout/bias_core.tcl`) | VDD VSS VBN VBP VCN |
 | vtc_clock | xschem, drawn (`layout/vtc_clock.tcl`) | VDD VSS CLK PRE_B SMP DIS |
 | vtc_half | xschem, drawn (`layout/vtc_half.tcl`) | VDD VSS VIN PRE_B SMP DIS VBN VCN OUT |
-| delay_cell, delay_cell_slow, delay_cell_mid | xschem | VDD VSS IN OUT TAP VBN ARM |
+| delay_cell, delay_cell_slow, delay_cell_mid, delay_cell_lead | xschem | VDD VSS IN OUT TAP VBN ARM |
 | line_bias | xschem | VDD VSS VBN_IN TUNE VBN |
 | line_reset | xschem | VDD VSS CLK END_S END_F ARM |
 | phase_det | xschem | VDD VSS D CLK Q QB |
