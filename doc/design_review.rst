@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-29 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28 and DR-35 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +152,11 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A falling-edge reset wave could shrink a pulse to nothing before the last taps.
      - There is no falling-edge wave any more: ``line_reset`` precharges every cell at once after both lines have fired and CLK is high, and releases them when CLK falls.
      - ``convert`` at tt and ss_cold (a line left unreset would give no edge in the next conversion).
-   * - DR-29
-     - serious
-     - At ss_cold a late conversion leaves 2.5 ns of precharge, the mid-scale cells needed 10 ns, and the next conversion read 8 codes low.
+   * - DR-35
+     - moderate
+     - A code depended on the previous sample. At ss_cold a late conversion left 2.5 ns of precharge, the mid-scale cells needed 10 ns.
      - Wider precharge PMOS, equal in both mid-scale paths.
-     - ``convert_zero_code``; block runs after a late conversion.
+     - ``convert_zero_code``; ``vernier_steps`` after a late conversion. History run: ``signoff/pending``.
 
 Second review
 -------------
