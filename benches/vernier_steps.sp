@@ -121,7 +121,7 @@ xload62 t62 0 0 vdd vdd nc62 sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(stop) v(clk) v(xv.arm)
+save v(vdd) v(start) v(stop) v(clk) v(xv.arm) v(mark)
 let k = 0
 while k < 63
   save v(xv.ts$&k) v(xv.tf$&k)

@@ -75,6 +75,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 300 0 0 {name=CDEC model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 660 270 0 0 {name=l35 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 660 330 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {0.8 pF holds VBN against the drain swing of the starving sources} 700 280 0 0 0.2 0.2 {}
-T {Line bias with a trim pin. TUNE steers a 5 uA tail against VDD/2, so the diode takes 13.6 to 18.6 uA,} -400 -60 0 0 0.25 0.25 {}
-T {about +/-15% around its value at TUNE = VDD/2. Wire load: the gate capacitance of the starving} -400 -20 0 0 0.25 0.25 {}
+T {Line bias with a trim pin. TUNE steers a 5 uA tail against VDD/2; a higher TUNE speeds the line,} -400 -60 0 0 0.25 0.25 {}
+T {but over the whole pin range the line moves by only a few percent. Wire load: the gate capacitance of the starving} -400 -20 0 0 0.25 0.25 {}
 T {sources along the line (about 8 pF) outweighs the wire.} -400 20 0 0 0.25 0.25 {}

@@ -74,7 +74,7 @@ Operating conditions
      -
    * - Differential full scale
      -
-     - 320 mVpp times VDD/1.8 V
+     - 320 mVpp times VDD/1.8 V, the specification's value; the measured full scale does not scale with VDD and misses it at the supply ends (Results, full scale at the supply and temperature extremes)
      -
    * - Source impedance of each input
      -
@@ -106,7 +106,7 @@ Timing of a conversion
    * - 40 ns
      - CLK falls. The encoder registers code[5:0] from T[62:0], and the next sample is taken.
 
-The decision times come from ``convert`` with the drawn VTC core and bias extracted. Every decision falls within 30 ns at the three corners. A late conversion leaves the least time to precharge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV), ARM falls 2.50 ns before CLK (``fullscale``, ``precharge_ns``), and with half that time the zero-input code of the next conversion moved by 0.04 LSB (a design run with the second sampling edge 1.27 ns early).
+The decision times come from ``convert`` with the drawn VTC core and bias extracted. For inputs within the ramp's 130% of full scale, every decision falls within 30 ns at the three corners. An input far beyond full scale fails at ss_cold: its START or STOP comes so late that the lines end after the next sampling edge, ``line_reset`` acts only while CLK is high and so does not re-arm them, and the conversion that follows reads wrong. A late conversion leaves the least time to precharge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV), ARM falls 2.50 ns before CLK (``fullscale``, ``precharge_ns``), and with half that time the zero-input code of the next conversion moved by 0.04 LSB (a design run with the second sampling edge 1.27 ns early).
 
 Results
 -------
@@ -172,14 +172,14 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - 5.05 ps/mV
      - fullscale
      - extracted
-   * - Input-referred offset sigma, untrimmed, 20 samples
+   * - Input-referred offset sigma of the VTC alone, untrimmed, 20 samples
      - 6 mV at tt
      - 5.05 mV
      -
      -
      - offset
      - extracted
-   * - Input-referred offset sigma, 200 samples
+   * - Input-referred offset sigma of the VTC alone, 200 samples
      -
      - 5.13 mV
      -
@@ -271,6 +271,8 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - encoder_flow
      - routed, vectorless
 
+The offset rows are the VTC's alone, because the offset bench times START against STOP. The mid-scale delay, the line biases and the detectors add offset of their own, so the converter's offset sigma is larger; no run of this project has measured it.
+
 The noise figure is an estimate. ngspice's devices are silent in transient and it has no periodic noise analysis, so the figure adds the discharge current's noise over the ramp from a ``.noise`` run of one half-cell to the kT/C of the top-plate reset and the bottom-plate sample. It leaves out line jitter and detector noise.
 
 The model's full scale is compared with a transistor full scale taken from the same block runs, so ``model_agreement`` shows how the model is built rather than an independent measurement.
@@ -305,7 +307,7 @@ The delay lines, line biases, line reset and detectors are not drawn yet, so the
 Setting TUNE_S and TUNE_F
 -------------------------
 
-Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm, at every corner. Each pin steers a trim current of its line bias against half the supply, so at 0.9 V each line runs at the middle of its range. A higher TUNE speeds its line, and a foreground calibration can later move either line by about 15% either way. Every figure of this datasheet was taken with both pins at 0.9 V.
+Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm, at every corner. Each pin steers a trim current of its line bias against half the supply, so at 0.9 V each line runs at the middle of its range. A higher TUNE speeds its line, but over the whole pin range each line moves by only a few percent. Every figure of this datasheet was taken with both pins at 0.9 V.
 
 Curves
 ------

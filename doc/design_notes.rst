@@ -357,6 +357,8 @@ In the clean-clone run of the finished change the whole converter's ramp reads `
 
 The two launches made ``vernier_steps`` the largest share of CI, 22 runs of about 3.6 CPU minutes each in the first clean-clone run. KLU (43% less CPU than the default solver, the same figures to six digits) is in the deck, and the armed wait between the first CLK fall and the first launch, which no figure depends on, is cut to 2 ns, with every later edge moved with it. That kept the precharge time at ss_cold (2.50 ns) and moved the step by at most 0.1% and the zero code by at most 0.03 LSB at the three corners, for about 12% less simulated time. A 25 ps step argument saved about 10% more but moved the step at ss_cold by 0.5%, so it was not taken.
 
+**Stop condition that never fired.** The two-launch ``vernier_steps`` ends its run on a condition that names ``v(mark)``, a node the deck did not save, so ngspice printed "no such node" at every time point and ran on to the end of its 100 ns window. The log filter of the command benches did not catch it, because its pattern ended in Tcl's ``\b``, which is a backspace there and not a word boundary, so no line starting with "Error" ever matched. The deck now saves ``v(mark)``, the filter uses ``\y`` and also counts "no such node", and the tcltests ``spice_run-1.1`` to ``1.6`` hold both. The mended filter, run over every ngspice log of the clean-clone run at commit 0d3220d, found no other error line. At tt the run now ends at the second conversion's last tap and took 127 CPU s on one core, against about 175 s in the clean-clone run before, with every figure it prints the same to the last digit (``ngspice -b`` on a copy of that run's deck).
+
 Open
 ----
 

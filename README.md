@@ -2,7 +2,7 @@
 
 lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wearable ultrasound patch, designed at transistor level on SKY130. Each input side is bottom-plate sampled on its own MIM capacitor, whose top plate is then discharged by a degenerated, cascoded current source until an inverter trips. The two trip edges (START from VINP, STOP from VINN) are spaced in proportion to the differential input, and a 63-stage Vernier delay line with one StrongARM phase detector per stage turns that spacing into a thermometer code. A mux-based encoder in SystemVerilog registers the 6-bit code on the next falling clock edge.
 
-The full scale is 320 mVpp differential at 1.8 V around a 0.5 V input common mode, and it grows in proportion to VDD. The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
+The full scale is 320 mVpp differential at 1.8 V around a 0.5 V input common mode. The specification scales the full scale with VDD, but the present cells do not: their full scale narrows as VDD rises, so it misses the specification's range at the supply ends (the `fullscale_range` row and `doc/crossings.rst`). The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
 
 The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process and temperature. The nine-unit mid-scale cells have a wider precharge device, and so do the five lead cells of the START path, so that every cell is precharged before the next sampling edge even after the latest conversion at ss_cold.
 
@@ -41,8 +41,8 @@ ff_hot   0 2 7 12 17 21 26 31 36 41 46 50 55 60 63 63
 | Supply power at 25 MS/s | 1.2 mW at tt | 0.918 mW (ss_cold) | 1.196 mW | 1.887 mW (ff_hot) | convert | extracted |
 | Full scale times 1.8 V/VDD | 288 to 352 mVpp | 295.3 mVpp (tt) | 295.3 mVpp | 333.8 mVpp (ff_hot) | fullscale | extracted |
 | VTC deviation from its best-fit line | 1% of range | 0.00596% (ss_cold) | 0.0553% | 0.402% (ff_hot) | vtc | extracted, as the specification judges it |
-| Input-referred offset sigma, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
-| Input-referred offset sigma, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
+| Input-referred offset sigma of the VTC alone, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
+| Input-referred offset sigma of the VTC alone, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
 | DNL | 0.8 LSB | 0.013 LSB (ss_cold) | 0.046 LSB | 0.109 LSB (ff_hot) | linearity | extracted core, schematic lines |
 | DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.424 LSB | | 0.736 LSB | linearity | extracted core, schematic lines |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
@@ -64,6 +64,8 @@ ff_hot   0 2 7 12 17 21 26 31 36 41 46 50 55 60 63 63
 | Area: vtc_half, vtc_clock, bias_core | | | 2643.1, 116.9 and 2761.0 um2 | | `signoff/vtc_half.toml` and the others | drawn |
 
 The block runs of `fullscale`, `linearity` and `model` launch the lines twice on the 25 MHz clock and read the second launch, which follows a conversion of the ramp's most negative input, the conversion that leaves the least time to precharge. At ss_cold that time is 2.50 ns, and halving it moved the zero-input code by 0.04 LSB (`doc/design_notes.rst`, precharge between conversions).
+
+The offset rows are the VTC's alone, because the offset bench times START against STOP. The mid-scale delay, the line biases and the detectors add offset of their own, so the converter's offset sigma is larger; no run of this project has measured it.
 
 The stretch rows read 0.736 LSB for DNL under mismatch (missed) and 35.26 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
 
@@ -140,7 +142,7 @@ A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one sim
 | encoder | SystemVerilog, flow in `flow/encoder/` | clk rst_n therm[62:0] code[5:0] |
 | lanetimeadc_model | SystemVerilog real-number model (`model/`) | vinp vinn clk rst_n code[5:0] |
 
-Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm. Each pin steers a trim current against half the supply, so at 0.9 V each line runs at the middle of its range, and a later calibration can move either line about 15% either way. A higher TUNE speeds its line.
+Hold TUNE_S and TUNE_F at 0.9 V, each through 10 kOhm. Each pin steers a trim current against half the supply, so at 0.9 V each line runs at the middle of its range. A higher TUNE speeds its line, but over the whole pin range each line moves by only a few percent.
 
 The encoder's flow assumes that rst_n is released from the rising clock edge (2 ns input delay). Released at the sampling edge instead, its removal check would fail, so the logic that drives rst_n must keep to the rising edge.
 
