@@ -203,6 +203,13 @@ Back-to-back block runs
 
 ``vernier_steps`` launches the lines twice, so it simulates about 55 to 60 ns where the single launch took 20 to 33 ns. At tt ``.options klu`` cut one run from 296 to 169 CPU s (three runs sharing the machine) with every printed figure the same to six digits. Cutting the armed wait before the first launch to 2 ns saves about 12% of the simulated time; against the run before it the step moved by at most 0.1% and the zero-input code by at most 0.03 LSB. A 25 ps step argument saved about 10% more but moved the step at ss_cold by 0.5%, and KLU in the VTC deck saved 6%, so neither was taken.
 
+Shared block runs
+-----------------
+
+``fullscale``, ``linearity``, ``model`` and ``vtc`` write the same ``vtc`` deck at one corner, and the first three the same ``vernier_steps`` deck, and ``linearity`` and ``model`` the same ``detector_offsets`` deck. ``run_block`` (``scripts/spice_run.tcl``) files the log of each run under the SHA-256 of the deck with every project file it includes written out and its comments dropped, in ``blockruns/`` beside ``spec/`` of the signoff output folder, which signoff empties at every run. A bench that writes a deck already filed, or being simulated by another bench, waits for that log and reads it, and prints where it was made. The header of each run names the corner's model files, temperature, supply and mismatch seed, so a run is only shared where all of these agree: at the three corners, and where a range point is a corner itself (ss at -40 C and 1.62 V, ff at 105 C and 1.98 V). A planted fault runs in its own output folder, so its runs are never shared with the main run's. ``vtc`` is a command bench for this reason, and prints the same figures as the deck did.
+
+The stop condition of ``vernier_steps`` never fired before, because it named a node the deck did not save (``doc/design_notes.rst``, stop condition that never fired); it now ends each run at the second conversion's last tap, with every figure the same.
+
 Finer step
 ----------
 

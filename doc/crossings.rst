@@ -55,7 +55,59 @@ The three corners of the sign-off run tie process, supply, temperature and the R
      - 0.0009%
      - startup
 
+The first column is also ff_hot's point at 1.62 V and 105 C of the range rows below, which CI now runs on the present sources: there the full scale reads 585.3 mVpp and the VTC deviation 0.853%, so the 515.7 mVpp and 1.21% of this table belong to the sources of that earlier run.
+
 The full scale misses at every crossing. The VTC gain follows the beta multiplier's current and the MIM corner, as it should, but the step does not follow it, because the starving source of a delay cell works partly in triode and the restoring inverter trips well past mid-supply (``doc/design_notes.rst``, the note on full scale against supply). At the three sign-off corners these effects largely cancel, which is why the ``fullscale`` row is met there and not here. The VTC's deviation from a line also misses at 1.62 V with fast devices at 105 C. ``convert`` and ``linearity`` were not run at the crossings. These cases are listed in ``signoff/pending`` under ``crossings`` until the cells are mended.
+
+Range rows in CI
+----------------
+
+The locked limits judge the full scale and the VTC's deviation from a line at 1.62 V and 1.98 V by -40 C and 105 C of each corner, keeping that corner's process and R and C (``fullscale_range`` and ``vtc_linearity_range``). The figures below come from ``signoff run`` of the clean-clone ``.ci/run`` (``fullscale`` and ``vtc``, extracted VTC core and bias, schematic lines).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, temperature, supply
+     - Full scale times 1.8 V/VDD (288 to 352 mVpp)
+     - VTC deviation from its best-fit line (1% of range)
+   * - tt, -40 C, 1.62 V
+     - 340.4 mVpp
+     - 0.0234%
+   * - tt, -40 C, 1.98 V
+     - 265.0 mVpp (misses)
+     - 0.0129%
+   * - tt, 105 C, 1.62 V
+     - 461.4 mVpp (misses)
+     - 0.394%
+   * - tt, 105 C, 1.98 V
+     - 284.5 mVpp (misses)
+     - 0.0996%
+   * - ss, -40 C, 1.62 V (ss_cold)
+     - 331.3 mVpp
+     - 0.00596%
+   * - ss, -40 C, 1.98 V
+     - 257.5 mVpp (misses)
+     - 0.00562%
+   * - ss, 105 C, 1.62 V
+     - 410.0 mVpp (misses)
+     - 0.216%
+   * - ss, 105 C, 1.98 V
+     - 263.2 mVpp (misses)
+     - 0.0161%
+   * - ff, -40 C, 1.62 V
+     - 347.3 mVpp
+     - 0.181%
+   * - ff, -40 C, 1.98 V
+     - 270.4 mVpp (misses)
+     - 0.0335%
+   * - ff, 105 C, 1.62 V
+     - 585.3 mVpp (misses)
+     - 0.853%
+   * - ff, 105 C, 1.98 V (ff_hot)
+     - 333.8 mVpp
+     - 0.402%
+
+``vtc_linearity_range`` is met at every point, 0.853% at worst. ``fullscale_range`` misses at 8 of the 12 points: the full scale falls as VDD rises at every process and temperature, and grows with temperature at 1.62 V, because the cells' step does not follow the VTC gain (``doc/design_notes.rst``, full scale against supply). The row stays in ``signoff/pending``.
 
 Supply and temperature at each corner
 -------------------------------------

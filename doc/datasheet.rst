@@ -3,7 +3,7 @@ lanetimeadc datasheet
 
 lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wearable ultrasound patch, on SKY130 at transistor level. Each input side is bottom-plate sampled on its own MIM capacitor and its top plate is discharged by a degenerated, cascoded current source until an inverter trips. The two trip edges (START from VINP, STOP from VINN) are spaced in proportion to the differential input. A 63-stage Vernier delay line with one StrongARM phase detector per stage turns that spacing into a thermometer code, and a mux-based encoder registers the 6-bit code on the next falling clock edge. One beta-multiplier current sets both the VTC and the delay cells, so the code gain tracks process and temperature.
 
-``signoff run`` ends in ``SIGNOFF PASS``. The project's own open items, outside the judged rows, are listed in ``signoff/pending`` and at the end of this document.
+``signoff run`` ends in ``SIGNOFF OPEN``, not signed off, because the row ``fullscale_range`` misses at the supply and temperature extremes and stands in ``signoff/pending``. The project's own open items, outside the judged rows, are listed there too and at the end of this document.
 
 Pins
 ----
@@ -163,6 +163,20 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - 0.0553%
      - 0.00596%
      - 0.402%
+     - vtc
+     - extracted
+   * - Full scale times 1.8 V/VDD at 1.62 and 1.98 V by -40 and 105 C of each corner (misses at 8 of 12 points)
+     - 288 to 352 mVpp
+     - 265.0 to 461.4 mVpp
+     - 257.5 to 410.0 mVpp
+     - 270.4 to 585.3 mVpp
+     - fullscale
+     - extracted
+   * - VTC deviation at 1.62 and 1.98 V by -40 and 105 C of each corner
+     - 1%
+     - 0.0129 to 0.394%
+     - 0.00562 to 0.216%
+     - 0.0335 to 0.853%
      - vtc
      - extracted
    * - VTC gain
@@ -329,7 +343,7 @@ Each plot below is drawn by ``make plots`` (``scripts/plot_data.tcl`` and the gn
 Open items
 ----------
 
-- At the crossings of the supply, temperature and R and C ranges (``doc/crossings.rst``), the full scale leaves its limits, because the cells' step follows the supply more than the VTC gain does.
+- The specification's row ``fullscale_range`` misses: at 1.62 and 1.98 V by -40 and 105 C of each corner the full scale times 1.8 V/VDD reads 257.5 to 585.3 mVpp against 288 to 352 mVpp, and it leaves its limits at the R and C crossings too (``doc/crossings.rst``), because the cells' step follows the supply more than the VTC gain does.
 - The DNL stretch goal of 0.5 LSB under mismatch is missed (0.736 LSB).
 - The zero-input code of the block runs at ff_hot sits 2.15 LSB from 32, outside the 1.5 LSB of the plan.
 - At ff, -40 C and 1.62 V the whole converter's operating point leaves its bias unsettled, and the first samples of the ramp read high (``doc/crossings.rst``).

@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF PASS` for every configuration. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending`. The 200-sample offset comes from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time, the history run and an independent model reference) stay in `signoff/pending` too. The 200-sample offset comes from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -41,6 +41,8 @@ ff_hot   0 2 7 12 17 21 26 31 36 41 46 50 55 60 63 63
 | Supply power at 25 MS/s | 1.2 mW at tt | 0.918 mW (ss_cold) | 1.196 mW | 1.887 mW (ff_hot) | convert | extracted |
 | Full scale times 1.8 V/VDD | 288 to 352 mVpp | 295.3 mVpp (tt) | 295.3 mVpp | 333.8 mVpp (ff_hot) | fullscale | extracted |
 | VTC deviation from its best-fit line | 1% of range | 0.00596% (ss_cold) | 0.0553% | 0.402% (ff_hot) | vtc | extracted, as the specification judges it |
+| Full scale times 1.8 V/VDD at 1.62 and 1.98 V by -40 and 105 C of each corner | 288 to 352 mVpp | 257.5 mVpp (ss, -40 C, 1.98 V) | | 585.3 mVpp (ff, 105 C, 1.62 V) | fullscale | extracted; misses at 8 of 12 points (`doc/crossings.rst`) |
+| VTC deviation at 1.62 and 1.98 V by -40 and 105 C of each corner | 1% of range | 0.00562% (ss, -40 C, 1.98 V) | | 0.853% (ff, 105 C, 1.62 V) | vtc | extracted |
 | Input-referred offset sigma of the VTC alone, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
 | Input-referred offset sigma of the VTC alone, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
 | DNL | 0.8 LSB | 0.013 LSB (ss_cold) | 0.046 LSB | 0.109 LSB (ff_hot) | linearity | extracted core, schematic lines |
