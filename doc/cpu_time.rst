@@ -203,6 +203,45 @@ Back-to-back block runs
 
 ``vernier_steps`` launches the lines twice, so it simulates about 55 to 60 ns where the single launch took 20 to 33 ns. At tt ``.options klu`` cut one run from 296 to 169 CPU s (three runs sharing the machine) with every printed figure the same to six digits. Cutting the armed wait before the first launch to 2 ns saves about 12% of the simulated time; against the run before it the step moved by at most 0.1% and the zero-input code by at most 0.03 LSB. A 25 ps step argument saved about 10% more but moved the step at ss_cold by 0.5%, and KLU in the VTC deck saved 6%, so neither was taken.
 
+History sequence
+----------------
+
+Design-review finding DR-35 asks for one whole-converter sequence that converts the same input after different previous samples, with and without device bypass. A copy of ``benches/convert.sp`` outside the repository, whose inputs were replaced by the differential sequence 0, -208, 0, 0, 0, +208, 0, -208, +120, 0, +120, +208, +120, -208, -120, +208, -120 mV (one level a conversion, the first discarded as in ``convert``), ran through ``signoff sim signoff/lanetimeadc.toml convert --corner NAME`` on the present sources (VTC core and bias extracted), once with ``.options klu bypass=1`` as in CI and once with ``.options klu`` only. The codes were read from the deck's own ``code_`` lines, because ``convert_post`` judges a ramp and stops on this sequence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, solver
+     - 0 mV after -208, 0, 0, +208
+     - +120 mV after -208, 0, +208
+     - -120 mV after -208, +208
+   * - tt, bypass
+     - 32, 31, 31, 31
+     - 58, 57, 58
+     - 5, 5
+   * - tt, no bypass
+     - 31, 31, 31, 32
+     - 58, 58, 58
+     - 5, 5
+   * - ss_cold, bypass
+     - 30, 30, 31, 31
+     - 57, 57, 57
+     - 5, 5
+   * - ss_cold, no bypass
+     - 30, 30, 31, 31
+     - 57, 57, 57
+     - 4, 4
+   * - ff_hot, bypass
+     - 33, 34, 33, 34
+     - 54, 54, 54
+     - 12, 12
+   * - ff_hot, no bypass
+     - 33, 34, 33, 34
+     - 55, 55, 55
+     - 12, 12
+
+At every corner and with either solver, one input reads within one code whatever came before it, and two conversions of 0 mV in a row differ by as much as a change of previous sample does (31 and 31 at tt, 30 and 31 at ss_cold, 34 and 33 at ff_hot), so what is left is the input lying near a code edge, not memory. Bypass moves single codes by one and no history effect appears with it or without it. The six runs ran two to four at once on cores beside a clean-clone CI run and were not timed one by one.
+
 Shared block runs
 -----------------
 

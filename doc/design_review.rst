@@ -156,7 +156,7 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - A code depended on the previous sample. At ss_cold a late conversion left 2.5 ns of precharge, the mid-scale cells needed 10 ns.
      - Wider precharge PMOS, equal in both mid-scale paths.
-     - ``convert_zero_code``; ``vernier_steps`` after a late conversion. History run: ``signoff/pending``.
+     - ``convert_zero_code``; ``vernier_steps`` after a late conversion; the history sequence with and without bypass (``doc/cpu_time.rst``).
 
 Second review
 -------------

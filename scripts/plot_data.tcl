@@ -69,9 +69,9 @@ proc common_netlist {folders} {
     return [lindex $labels 0]
 }
 
-# Read the VTC curve (mV, ps) from a vtc bench log
+# Read the VTC curve (mV, ps) from the ngspice log in a vtc bench folder
 proc vtc_curve {folder} {
-    set figures [read_figures [file join $folder run.log]]
+    set figures [read_figures [file join $folder vtc.log]]
     set vin [figure_list $figures vin $::vtc_points]
     set dt [figure_list $figures dt $::vtc_points]
     if {[tcl::mathfunc::max {*}$dt] <= [tcl::mathfunc::min {*}$dt]} {

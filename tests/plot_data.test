@@ -80,7 +80,7 @@ proc make_run {} {
             file mkdir [file join $run $bench $corner]
             file copy [file join $::cases plot_cells_extracted.spice] [file join $run $bench $corner cells.spice]
         }
-        file copy [file join $::cases $log] [file join $run vtc $corner run.log]
+        file copy [file join $::cases $log] [file join $run vtc $corner vtc.log]
         file copy [file join $::cases plot_fullscale_$corner.log] [file join $run fullscale $corner command.log]
     }
 
@@ -235,16 +235,16 @@ test plot_data-5.2 {the spectrum data spans 0 to 12.5 MHz} -setup {
 
 test plot_data-6.1 {a missing VTC log fails} -setup {
     set run [make_run]
-    file delete [file join $run vtc ff_hot run.log]
+    file delete [file join $run vtc ff_hot vtc.log]
 } -body {
     vtc_data $run {tt ss_cold ff_hot}
 } -cleanup {
     remove_run
-} -returnCodes error -match glob -result {log */vtc/ff_hot/run.log does not exist}
+} -returnCodes error -match glob -result {log */vtc/ff_hot/vtc.log does not exist}
 
 test plot_data-6.2 {a garbled VTC delay fails} -setup {
     set run [make_run]
-    file copy -force [file join $cases vtc_garbled.log] [file join $run vtc ss_cold run.log]
+    file copy -force [file join $cases vtc_garbled.log] [file join $run vtc ss_cold vtc.log]
 } -body {
     vtc_data $run {tt ss_cold ff_hot}
 } -cleanup {
@@ -253,7 +253,7 @@ test plot_data-6.2 {a garbled VTC delay fails} -setup {
 
 test plot_data-6.3 {a VTC log short of its last point fails} -setup {
     set run [make_run]
-    file copy -force [file join $cases vtc_short.log] [file join $run vtc tt run.log]
+    file copy -force [file join $cases vtc_short.log] [file join $run vtc tt vtc.log]
 } -body {
     vtc_data $run {tt ss_cold ff_hot}
 } -cleanup {
