@@ -8,7 +8,7 @@ A whole-converter run of ngspice holds about 2.5 GB, because every kit device in
 Benches in CI
 -------------
 
-The block-run times are the per-run lines of the clean-clone run at commit 0d3220d (two cores, two runs at once, other runs on the remaining cores at times). The other times were measured on earlier sources on the 8-core machine, with up to eight runs sharing it, so they are upper figures.
+The block-run times are the per-run lines of the clean-clone run at commit 7d778b0 (two cores, two runs at once, other runs on the remaining cores for part of it). The other times were measured on earlier sources on the 8-core machine, with up to eight runs sharing it, so they are upper figures. A bench that reads a block run filed by another bench (Shared block runs, below) spends no CPU on it.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ The block-run times are the per-run lines of the clean-clone run at commit 0d322
      - 35 min
      - 40
    * - fullscale (``vtc`` and ``vernier_steps`` with two launches of the lines, KLU without bypass, 20 ps step argument on the lines, 25 ps on the VTC)
-     - 3.4 to 4.0 min
+     - ``vernier_steps`` 1.5 to 2.3 min; ``vtc`` read from the ``vtc`` bench
      - 2.4 GB (``vernier_steps``)
-     - 3
-     - about 11 min
+     - 15 (three corners, and 1.62 and 1.98 V by -40 and 105 C of each; 13 distinct)
+     - 23.8 min
      - 10
-   * - linearity (``vtc`` 0.5 min, ``vernier_steps`` 2.9 to 4.0 min, ``detector_offsets`` 1.5 to 1.9 min)
-     - 4.8 to 6.1 min
+   * - linearity (``vtc`` 0.4 to 0.5 min, ``vernier_steps`` 1.5 to 2.3 min, ``detector_offsets`` 1.1 to 1.5 min)
+     - 3.4 min a mismatch sample; at the corners ``detector_offsets`` alone
      - 2.4 GB (``vernier_steps``), 1.6 GB (``detector_offsets``)
      - 13 (three corners and 10 mismatch samples at tt)
-     - about 73 min
+     - 37.6 min
      - 16
-   * - vtc
-     - 0.4 min
+   * - vtc (command bench since the runs are shared)
+     - 0.4 to 0.5 min
      - 0.1 GB
-     - 3
-     - 1.2 min
+     - 15 (13 distinct)
+     - 5.3 min
      - 2
    * - offset
      - 8 s
@@ -55,11 +55,11 @@ The block-run times are the per-run lines of the clean-clone run at commit 0d322
      - 3, and 3 more for the planted fault ``startup_open``
      - 0.4 min
      - 1
-   * - model (``vtc``, ``vernier_steps``, ``detector_offsets``, ``.noise`` of one half-cell, Icarus on 4096 samples, SNDR)
-     - 5.6 to 6.3 min
+   * - model (``.noise`` of one half-cell, Icarus on 4096 samples, SNDR; the block runs read from ``linearity``)
+     - about 1 s, and 3.5 to 4.1 min a run of the planted fault ``model_mid_source_wide``, which shares nothing
      - 2.4 GB (``vernier_steps``)
-     - 3, and 3 more for the planted fault ``model_mid_source_wide`` (sndr is a three-corner row)
-     - about 35 min
+     - 3, and 3 more for the fault (sndr is a three-corner row)
+     - 11.6 min, all of it the fault's
      - 16
    * - encoder_sim (Icarus)
      - 1 s
@@ -83,7 +83,7 @@ The block-run times are the per-run lines of the clean-clone run at commit 0d322
      -
      -
      -
-     - about 170 in the clean-clone run at commit 0d3220d min
+     - 117.9 CPU minutes for the whole clean-clone ``.ci/run`` at commit 7d778b0, build and tcltests included
      -
 
 The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
@@ -273,7 +273,9 @@ Whole CI run
    * - The precharge change at commit 5544b50 (two launches in ``vernier_steps``), the same command, with up to six design runs of the crossings on cores 2 to 7
      - 88 min 24 s, 158.5 CPU minutes (9384 s user, 126 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. The 22 ``vernier_steps`` runs took 79 CPU minutes of it (216 s each on average), over the 140 CPU minutes allowed.
    * - The sources of this landing (commit 0d3220d, armed wait of ``vernier_steps`` cut), the same command, with three design runs on cores 5 to 7 for its first 25 minutes
-     - 94 min 45 s, 169.8 CPU minutes (10071 s user, 119 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. This is over the 140 CPU minutes allowed and the 80 minutes aimed at on 2 cores (``signoff/pending``, ``ci_cpu``). The 19 ``vernier_steps`` runs of the spec group took 66 CPU minutes.
+     - 94 min 45 s, 169.8 CPU minutes (10071 s user, 119 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. This is over the 140 CPU minutes allowed and the 80 minutes aimed at on 2 cores. The 19 ``vernier_steps`` runs of the spec group took 66 CPU minutes.
+   * - Commit 7d778b0 (the locked range rows, ``vernier_steps`` ended at its second conversion, block runs shared between benches), the same command, with up to four design runs on cores 2 to 5 for most of it
+     - 65 min 20 s, 117.9 CPU minutes (6981 s user, 95 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` spent 3168 s of wall time on the spec group of ``lanetimeadc`` and 702 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. The lock check was not applicable there, because the clone had no ``../shared/lock`` beside it. This is within the 140 CPU minutes allowed and the 80 minutes on 2 cores, and over the 110 CPU minutes aimed at. The 23 ``vernier_steps`` runs of the spec group took 41.5 CPU minutes.
 
 Design benches outside CI
 -------------------------

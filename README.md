@@ -2,7 +2,7 @@
 
 lanetimeadc is a 6-bit, 25 MS/s time-based ADC for the receive channels of a wearable ultrasound patch, designed at transistor level on SKY130. Each input side is bottom-plate sampled on its own MIM capacitor, whose top plate is then discharged by a degenerated, cascoded current source until an inverter trips. The two trip edges (START from VINP, STOP from VINN) are spaced in proportion to the differential input, and a 63-stage Vernier delay line with one StrongARM phase detector per stage turns that spacing into a thermometer code. A mux-based encoder in SystemVerilog registers the 6-bit code on the next falling clock edge.
 
-The full scale is 320 mVpp differential at 1.8 V around a 0.5 V input common mode. The specification scales the full scale with VDD, but the present cells do not: their full scale narrows as VDD rises, so it misses the specification's range at the supply ends (the `fullscale_range` row and `doc/crossings.rst`). The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
+The inputs sit around a 0.5 V common mode. The specification sets the full scale at 320 mVpp differential at 1.8 V and scales it with VDD; the converter reads 295.3 mVpp at tt (`fullscale`), but its cells do not scale it with VDD: the full scale narrows as VDD rises, so it misses the specification's range at the supply ends (the `fullscale_range` row and `doc/crossings.rst`). The supply range is 1.62 V to 1.98 V and the temperature range is -40 C to 105 C.
 
 The slow and fast delay cells are one cell with one starving current, and they differ only in the number of MIM units on the starved node (two against one). A Vernier step is therefore one MIM unit of charge over the starving current, and the VTC gain is ten MIM units over the discharge current. Both currents come from one beta multiplier, so the code gain tracks process and temperature. The nine-unit mid-scale cells have a wider precharge device, and so do the five lead cells of the START path, so that every cell is precharged before the next sampling edge even after the latest conversion at ss_cold.
 
@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset comes from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset comes from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -82,10 +82,10 @@ At the crossings of the specification's ranges (`doc/crossings.rst`) the full sc
 | Bench | Purpose | Runs in CI | CPU a run |
 |---|---|---|---|
 | convert | Whole converter on the 16-sample ramp, encoder in Icarus through d_cosim: errors, codes, latest decision, power, zero-input code read off the ramp, narrowest pulse at the last taps | tt, ss_cold, ff_hot | about 12 min |
-| fullscale | VTC curve and two launches of the lines at 25 MHz, the measured one after a conversion of the ramp's most negative input: full scale over VDD, both cell delays, zero-input code, precharge time left | tt, ss_cold, ff_hot | about 4 min |
-| linearity | VTC curve, the same two launches of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 6 min |
-| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 6 min |
-| vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot | 0.4 min |
+| fullscale | VTC curve and two launches of the lines at 25 MHz, the measured one after a conversion of the ramp's most negative input: full scale over VDD, both cell delays, zero-input code, precharge time left | tt, ss_cold, ff_hot, and 1.62 and 1.98 V by -40 and 105 C of each | 1.5 to 2.3 min (the VTC run is shared with `vtc`) |
+| linearity | VTC curve, the same two launches of the lines and the 63 detector thresholds by bisection, combined into code edges: DNL, INL, missing codes | three corners and 10 mismatch samples | about 3.5 min a mismatch sample, about 1.2 min at a corner, where the VTC and line runs are shared |
+| model | The same block runs and a `.noise` run of one half-cell, fitted into the real-number model, which converts a coherent 5.902 MHz tone at -1 dBFS (4096 samples): SNDR, the tone's code range, noise estimate, and at tt the model's full scale against the transistors' | tt, ss_cold, ff_hot, and the model fault | about 1 s, reading the block runs of `linearity`; about 4 min for the fault, which shares nothing |
+| vtc | VTC at 17 inputs: deviation from a line, gain, ramp time | tt, ss_cold, ff_hot, and 1.62 and 1.98 V by -40 and 105 C of each | 0.4 min |
 | offset | VTC at zero input under mismatch | 20 samples at tt | 8 s |
 | startup | Bias under its converter load through a 10 us supply ramp | tt, ss_cold, ff_hot, and the start-up fault | 4 s |
 | encoder_sim | Self-checking encoder testbench in Icarus: all 64 codes, the bubbles the tree absorbs, reset with no unknown output | once, and the logic fault | 1 s |
@@ -111,9 +111,9 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
 
-`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 0d3220d (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
+`make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 7d778b0 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone of these sources took 94 min 45 s on 2 cores (`taskset -c 0,1`) and 169.8 CPU minutes, printed 271 passed, 0 failed, and passed with `SIGNOFF PASS` for all four configurations (`doc/cpu_time.rst`). That is over the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself, because `vernier_steps` now runs two conversions (`signoff/pending`, `ci_cpu`).
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone at commit 7d778b0 took 65 min 20 s on 2 cores (`taskset -c 0,1`, with design runs on other cores for part of it) and 117.9 CPU minutes, printed 286 passed, 0 failed, and ended in `SIGNOFF OPEN` for `lanetimeadc` (only `fullscale_range` open) and `SIGNOFF PASS` for the other three configurations, with every planted fault caught (`doc/cpu_time.rst`). That is within the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself, and over the 110 CPU minutes it aims at.
 
 ## Documents
 
