@@ -83,7 +83,7 @@ The block-run times are the per-run lines of the clean-clone run at commit 7d778
      -
      -
      -
-     - 117.9 CPU minutes for the whole clean-clone ``.ci/run`` at commit 7d778b0, build and tcltests included
+     - 117.9 CPU minutes for the whole clean-clone ``.ci/run`` at commit 7d778b0, build and tcltests included, and 147.8 for the same work at commit 397794c on a slower spell of the machine
      -
 
 The clean-clone run below is the one that counts for CI. One earlier ``signoff run -j 8 signoff/lanetimeadc.toml`` of the sources before the line launch was shortened took 17 min 51 s of wall time and 114.7 CPU minutes. Shortening the launch from 50 ns to 33 ns of simulated time cut ``fullscale`` from 3.3 to 2.5 CPU minutes a corner and left its figures within 0.1%.
@@ -276,6 +276,8 @@ Whole CI run
      - 94 min 45 s, 169.8 CPU minutes (10071 s user, 119 s system), peak 2.5 GB a process; 271 tcltests passed, 0 failed. ``signoff run`` ended in ``SIGNOFF PASS`` for all four configurations, with every planted fault caught. This is over the 140 CPU minutes allowed and the 80 minutes aimed at on 2 cores. The 19 ``vernier_steps`` runs of the spec group took 66 CPU minutes.
    * - Commit 7d778b0 (the locked range rows, ``vernier_steps`` ended at its second conversion, block runs shared between benches), the same command, with up to four design runs on cores 2 to 5 for most of it
      - 65 min 20 s, 117.9 CPU minutes (6981 s user, 95 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` spent 3168 s of wall time on the spec group of ``lanetimeadc`` and 702 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. The lock check was not applicable there, because the clone had no ``../shared/lock`` beside it. This is within the 140 CPU minutes allowed and the 80 minutes on 2 cores, and over the 110 CPU minutes aimed at. The 23 ``vernier_steps`` runs of the spec group took 41.5 CPU minutes.
+   * - Commit 397794c (records and plot script only on top of 7d778b0), the same command on a clean clone beside ``../shared``, so that the lock check ran, with nothing else running on the machine
+     - 80 min 36 s, 147.8 CPU minutes (8744 s user, 125 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 4024 s on the spec group of ``lanetimeadc`` and 758 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for the other three. The same ``vernier_steps`` runs took 147 CPU s each on average against 108 s in the run before, on the same decks, so the machine ran about a third slower; this run is over the 140 CPU minutes and the 80 minutes on 2 cores (``signoff/pending``, ``ci_cpu``).
 
 Design benches outside CI
 -------------------------

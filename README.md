@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset comes from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset comes from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
@@ -113,7 +113,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 7d778b0 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
-A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone at commit 7d778b0 took 65 min 20 s on 2 cores (`taskset -c 0,1`, with design runs on other cores for part of it) and 117.9 CPU minutes, printed 286 passed, 0 failed, and ended in `SIGNOFF OPEN` for `lanetimeadc` (only `fullscale_range` open) and `SIGNOFF PASS` for the other three configurations, with every planted fault caught (`doc/cpu_time.rst`). That is within the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself, and over the 110 CPU minutes it aims at.
+A whole-converter run of ngspice holds about 2.5 GB, so `make test` runs one simulation a core and at most six at once. A whole `.ci/run` on a clean clone at commit 7d778b0 took 65 min 20 s on 2 cores (`taskset -c 0,1`, with design runs on other cores for part of it) and 117.9 CPU minutes, printed 286 passed, 0 failed, and ended in `SIGNOFF OPEN` for `lanetimeadc` (only `fullscale_range` open) and `SIGNOFF PASS` for the other three configurations, with every planted fault caught (`doc/cpu_time.rst`). A second clean-clone run at commit 397794c (records only on top of it), beside the locked files so that the lock check ran, took 80 min 36 s and 147.8 CPU minutes with the same result: the same block runs took about a third more CPU there. The first is within the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself, the second is over both (`signoff/pending`, `ci_cpu`), and both are over the 110 CPU minutes it aims at.
 
 ## Documents
 
