@@ -93,7 +93,8 @@ if {[catch {exec getconf CLK_TCK} clock_ticks]} {
 }
 
 # The text that fixes what a deck computes: the deck with every project file it
-# includes written out in place and its comment and blank lines dropped. The kit's
+# reads through .include, .inc or .lib written out in place (a .lib file whole,
+# every section) and its comment and blank lines dropped. The kit's
 # model files are named by their paths, which hold the corner, and are not read.
 proc deck_identity {path {depth 0}} {
     global env
@@ -112,7 +113,9 @@ proc deck_identity {path {depth 0}} {
         if {[string trim $line] eq "" || [regexp {^\s*\*} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> include]} {
+        # .lib with one word opens a section of the file being read, and reads nothing
+        if {[regexp -nocase {^\s*\.inc(?:lude)?\s+"?([^"\s]+)"?} $line -> include]
+                || [regexp -nocase {^\s*\.lib\s+"?([^"\s]+)"?\s+\S} $line -> include]} {
             if {[file pathtype $include] eq "relative"} {
                 set include [file join [file dirname $path] $include]
             }

@@ -80,6 +80,17 @@ test spice_run-2.3 {a changed value in an included file changes the identity} -s
     expr {$before eq [deck_identity [file join $scratch deck.sp]]}
 } -result 0
 
+test spice_run-2.5 {a project file read through .inc or .lib changes the identity too} -setup {
+    fresh_scratch
+    write_text [file join $scratch inc part.inc] "r1 a b 1k\n"
+    write_text [file join $scratch inc models.lib] ".lib typ\nr2 c d 1k\n.endl\n"
+    write_text [file join $scratch deck.sp] "title\n.inc [file join $scratch inc part.inc]\n.lib [file join $scratch inc models.lib] typ\n"
+} -body {
+    set before [deck_identity [file join $scratch deck.sp]]
+    write_text [file join $scratch inc models.lib] ".lib typ\nr2 c d 2k\n.endl\n"
+    list $before [expr {$before eq [deck_identity [file join $scratch deck.sp]]}]
+} -result [list "title\nr1 a b 1k\n.lib typ\nr2 c d 1k\n.endl" 0]
+
 test spice_run-2.4 {a missing include fails} -setup {
     fresh_scratch
     write_text [file join $scratch deck.sp] "title\n.include \"[file join $scratch inc gone.inc]\"\n"
