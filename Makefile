@@ -48,12 +48,22 @@ build/bench/vernier_nodesets.inc: spice/vernier.spice scripts/idle_nodesets.tcl
 	@mkdir -p build/bench
 	tclsh scripts/idle_nodesets.tcl $< xv $@
 
-# Compile encoder for d_cosim
-rtl: build/rtl/encoder_cosim.vvp
+# Map the encoder onto standard cells, and compile that gate-level encoder for d_cosim
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+rtl: build/rtl/encoder_cosim.vvp build/rtl/encoder_gates.spice
 
-build/rtl/encoder_cosim.vvp: rtl/encoder.sv rtl/encoder_cosim.sv
+build/rtl/encoder_gates.v: rtl/encoder.sv scripts/encoder_gates.tcl
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $^
+	yosys -q -l build/rtl/encoder_gates.log -c scripts/encoder_gates.tcl
+	@test -s $@ || { echo "yosys wrote no gate-level encoder"; exit 1; }
+
+# The same gates as a SPICE subcircuit, which the whole-converter bench runs on transistors at tt
+build/rtl/encoder_gates.spice: build/rtl/encoder_gates.v scripts/encoder_spice.tcl
+	tclsh scripts/encoder_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+
+build/rtl/encoder_cosim.vvp: build/rtl/encoder_gates.v rtl/encoder_cosim.sv
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s encoder_cosim -o $@ \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $^
 
 # Whole converter at typical
 typ: build
@@ -69,6 +79,7 @@ corners: build
 
 # Longer records
 sweeps: build
+	signoff run sweeps/lanetimeadc.sweeps.toml --only =spec --items=dnl_mismatch_sweep -j $(JOBS) --out build/signoff/sweeps_dnl
 	signoff sim $(CONFIG) offset --corner tt --samples 200 --out build/signoff/sweeps
 	signoff sim $(CONFIG) model --corner tt --samples 10 --out build/signoff/sweeps_model
 	@for run in build/signoff/sweeps_model/spec/model/tt*; do \

@@ -27,4 +27,5 @@ if {[catch {
     exit 1
 }
 puts $judged
-print_figures [dict create precharge_ns [figure $steps precharge_ns] arm_ns [figure $steps arm_ns]] {precharge_ns arm_ns}
+print_figures [dict create precharge_ns [figure $steps precharge_ns] arm_ns [figure $steps arm_ns] \
+    precharge_short_mv [figure $steps precharge_short_mv]] {precharge_ns arm_ns precharge_short_mv}

@@ -124,9 +124,15 @@ set num_threads=1
 save v(vdd) v(start) v(stop) v(clk) v(xv.arm) v(mark)
 let k = 0
 while k < 63
-  save v(xv.ts$&k) v(xv.tf$&k)
+  save v(xv.ts$&k) v(xv.tf$&k) v(xv.xslow{$&k}.starved) v(xv.xfast{$&k}.starved)
   let k = k + 1
 end
+let k = 0
+while k < 5
+  save v(xv.xmid{$&k}.starved) v(xv.xlead{$&k}.starved)
+  let k = k + 1
+end
+save v(xv.xslow_end.starved) v(xv.xfast_end.starved)
 
 * End the run once both last taps of the second conversion are past mid-supply
 stop when v(mark) > 0.5 when v(xv.ts62) > 1.2 when v(xv.tf62) > 1.2
@@ -166,6 +172,45 @@ let arm_ns = (t_armed - t_clk)*1e9
 echo "launch_lead_ps = $&launch_lead_ps"
 echo "precharge_ns = $&precharge_ns"
 echo "arm_ns = $&arm_ns"
+
+* every starved node must be back at VDD by the measured conversion's sampling
+* edge, after the late first conversion: print the largest distance from VDD
+meas tran vdd_sampled find v(vdd) at=$&t_clk
+let short_max = -1
+let k = 0
+while k < 63
+  meas tran starved find v(xv.xslow{$&k}.starved) at=$&t_clk
+  if abs(vdd_sampled - starved) > short_max
+    let short_max = abs(vdd_sampled - starved)
+  end
+  meas tran starved find v(xv.xfast{$&k}.starved) at=$&t_clk
+  if abs(vdd_sampled - starved) > short_max
+    let short_max = abs(vdd_sampled - starved)
+  end
+  let k = k + 1
+end
+let k = 0
+while k < 5
+  meas tran starved find v(xv.xmid{$&k}.starved) at=$&t_clk
+  if abs(vdd_sampled - starved) > short_max
+    let short_max = abs(vdd_sampled - starved)
+  end
+  meas tran starved find v(xv.xlead{$&k}.starved) at=$&t_clk
+  if abs(vdd_sampled - starved) > short_max
+    let short_max = abs(vdd_sampled - starved)
+  end
+  let k = k + 1
+end
+meas tran starved find v(xv.xslow_end.starved) at=$&t_clk
+if abs(vdd_sampled - starved) > short_max
+  let short_max = abs(vdd_sampled - starved)
+end
+meas tran starved find v(xv.xfast_end.starved) at=$&t_clk
+if abs(vdd_sampled - starved) > short_max
+  let short_max = abs(vdd_sampled - starved)
+end
+let precharge_short_mv = short_max*1000
+echo "precharge_short_mv = $&precharge_short_mv"
 
 * check that both lines ran to their ends in the first conversion
 let end_slow1 = -1

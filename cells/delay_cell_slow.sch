@@ -12,12 +12,12 @@ C {devices/opin.sym} -400 -180 0 0 {name=p_OUT lab=OUT}
 C {devices/opin.sym} -400 -140 0 0 {name=p_TAP lab=TAP}
 C {devices/ipin.sym} -400 -100 0 0 {name=p_VBN lab=VBN}
 C {devices/ipin.sym} -400 -60 0 0 {name=p_ARM lab=ARM}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPRE W=1.68 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MPRE W=1.26 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l1 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l2 sig_type=std_logic lab=ARM}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {Precharge while ARM is low, W=1.68 so that two units settle to 0.01 LSB within the 2.5 ns left after a late conversion at ss_cold} 40 80 0 0 0.2 0.2 {}
+T {Precharge while ARM is low, two fingers of 0.63 sharing the drain, the least that leaves two units within 0.6 mV of VDD at the sampling edge after the latest conversion at ss_cold (2.5 ns)} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 100 0 0 {name=MARM W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 240 70 0 0 {name=l5 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 200 100 0 0 {name=l6 sig_type=std_logic lab=ARM}

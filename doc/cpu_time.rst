@@ -19,11 +19,11 @@ The block-run times are the per-run lines of the clean-clone run at commit 7d778
      - Runs in CI
      - CPU in CI
      - ``minutes``
-   * - convert (17 conversions, 720 ns, 0.1 ns step argument, KLU with device bypass)
-     - 11.7 min (35 min for the three corners at once)
+   * - convert (17 conversions, 720 ns, 0.1 ns step argument, KLU with device bypass; at tt the encoder's 83 standard cells on transistors too)
+     - 12.9 min at tt, 11.4 and 9.5 min at ss_cold and ff_hot (wall time of each run in a ``signoff run`` outside CI, seven runs on eight cores)
      - 2.5 GB
      - 3 (tt, ss_cold, ff_hot)
-     - 35 min
+     - 34 min
      - 40
    * - fullscale (``vtc`` and ``vernier_steps`` with two launches of the lines, KLU without bypass, 20 ps step argument on the lines, 25 ps on the VTC)
      - ``vernier_steps`` 1.5 to 2.3 min; ``vtc`` read from the ``vtc`` bench

@@ -359,6 +359,64 @@ The two launches made ``vernier_steps`` the largest share of CI, 22 runs of abou
 
 **Stop condition that never fired.** The two-launch ``vernier_steps`` ends its run on a condition that names ``v(mark)``, a node the deck did not save, so ngspice printed "no such node" at every time point and ran on to the end of its 100 ns window. The log filter of the command benches did not catch it, because its pattern ended in Tcl's ``\b``, which is a backspace there and not a word boundary, so no line starting with "Error" ever matched. The deck now saves ``v(mark)``, the filter uses ``\y`` and also counts "no such node", and the tcltests ``spice_run-1.1`` to ``1.6`` hold both. The mended filter, run over every ngspice log of the clean-clone run at commit 0d3220d, found no other error line. At tt the run now ends at the second conversion's last tap and took 127 CPU s on one core, against about 175 s in the clean-clone run before, with every figure it prints the same to the last digit (``ngspice -b`` on a copy of that run's deck).
 
+Precharge sized to each cell
+----------------------------
+
+**Power and mismatch DNL of the wide precharge.** The precharge devices of the change above (W=1.68 in every slow and fast cell, 7.56 in the mid-scale cells, 6.38 in the lead cells) hung about 160 um of extra gate on ARM, which falls and rises once a conversion. The ``power`` row judged the macro's supply alone (1.196 mW at tt), and the encoder ran in Icarus, so its power was never added. ``convert`` now maps the encoder onto sky130_fd_sc_hd cells (``scripts/encoder_gates.tcl``), reads the codes through those gates in Icarus, and at tt also runs the same gates on transistors from their own supply, loading T[62:0] (``scripts/encoder_spice.tcl``); the project row ``power_with_encoder`` adds the two mean supply powers over the same 16 conversions. On the sources before the repair it read 1.19592 + 0.01054 = 1.20646 mW against 1.2 mW (``signoff sim ... convert --corner tt``). The DNL under mismatch at tt now also runs over 20 fixed-seed samples from ``make sweeps`` (``sweeps/lanetimeadc.sweeps.toml``). On the sources before the repair it read 0.762 LSB at worst (sample 17) and a mean of the samples' worst DNL of 0.580 LSB, so this bench's draws did not show a miss of 0.8 LSB; they leave a margin of 0.04 LSB.
+
+A ``vernier_steps`` figure, ``precharge_short_mv``, now prints the largest distance from VDD of any starved node at the sampling edge after the late first conversion, and the project rows ``precharge_settled`` and ``precharge_settled_range`` hold it to 1 mV at the corners and at 1.62 and 1.98 V by -40 and 105 C of each. On the wide devices it read 0.026 mV at ss_cold.
+
+Scratch runs of ``vernier_steps`` on copies of ``fullscale`` run folders outside the repository (the same deck with its VTC launch times, only the cell netlist edited) compared sizings at ss_cold. The power column is the mean supply power of the lines, detectors and bias over the first conversion's whole cycle; the largest distance is the new figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing (precharge W of fast, slow, mid-scale, lead cells)
+     - Largest distance from VDD
+     - Step
+     - Full scale times 1.8 V/VDD
+     - Cycle power
+   * - 1.68, 1.68, 7.56, 6.38 (before)
+     - 0.03 mV
+     - 91.95 ps
+     - 331.3 mVpp
+     - 1039 uW
+   * - 0.42, 0.84, 3.78, 3.19
+     - 41.7 mV
+     - 92.94 ps
+     - 334.8 mVpp
+     - 1010 uW
+   * - 0.63, 1.26, 5.67, 4.79
+     - 3.9 mV (fast cells)
+     - 92.91 ps
+     - 334.7 mVpp
+     - 1023 uW
+   * - 0.84, 1.68, 4, 3.54
+     - 3.4 mV (mid-scale cells)
+     - 93.45 ps
+     - 336.7 mVpp
+     - 1028 uW
+   * - 0.78, 1.26, 5.04, 4.28, arming switch in two fingers
+     - 0.50 mV
+     - 92.64 ps
+     - 333.7 mVpp
+     - 1018 uW
+   * - 1.26 (two fingers), 1.26 (two fingers), 5.04, 4.28
+     - 0.96 mV (slow cells)
+     - 91.94 ps
+     - 331.2 mVpp
+     - 1027 uW
+   * - before, arming switch W=2.5 and W=2
+     - 2.5 and 113 mV
+     - 100.87 and 107.14 ps
+     - 363.4 and 386.0 mVpp
+     - 991 and 956 uW
+
+A fast cell, with one unit, settles more slowly for its width than a slow cell, because its fixed junction and inverter load weigh more. A narrower arming switch saves ARM load but starves the cell (the step grew 10 to 17%), so it was left at W=4. The first whole run (fast 0.78, slow 1.26, mid 5.04, lead 4.28, arming switch in two fingers, ``signoff run`` outside CI) moved the step by +2.4% at tt and the full scale at ff, -40 C and 1.62 V from 347.3 to 354.3 mVpp, past 352 at a point of ``fullscale_range`` that held before; scratch runs there traced +1.9% of it to the arming switch's two fingers and the rest to the unequal precharge widths, because the charge a precharge device couples onto its starved node as ARM rises adds delay in proportion to its width, and a step is a slow cell less a fast cell. Equal widths in slow and fast cells (1.26 and 1.26 with one arming finger) read 347.4 mVpp there, as before the change. One finger of 1.26 in slow and fast cells read 1.19468 mW in all at tt, and fast cells of 0.84 with slow cells of 1.26 (one finger each) 1.19309 mW (``signoff sim ... convert`` on copies of the sources outside the repository), so two fingers of 0.63, which share the drain, were kept.
+
+The cells now carry 1.26 um in two fingers in the slow and fast cells, 5.04 um in the mid-scale cells and 4.28 um in the lead cells, so that the lead path carries the STOP path's 4 x 5.04 + 1.26 um, and 204 um in all hang on ARM instead of 279. In the ``signoff run`` of these sources outside CI the converter reads 1.18091 + 0.01089 = 1.19180 mW at tt (the macro 0.015 mW lower), the largest distance from VDD 0.956 mV at ss_cold and at most 0.066 mV elsewhere, the zero-input code 31.60, 31.10 and 34.01 at tt, ss_cold and ff_hot, the latest decision 15.70, 29.15 and 9.63 ns, and ``fullscale_range`` misses at the same 8 of 12 points as before, from 255.2 to 587.8 mVpp (257.5 to 585.3 before). The 20 mismatch samples read 0.765 LSB at worst (sample 17, 0.762 before) and a mean of 0.572 LSB (0.580 before); 16 of the 20 miss the 0.5 LSB stretch row (17 before). The worst samples move little, because their widest codes come from other mismatch than the precharge devices'.
+
+
 Open
 ----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28 and DR-35 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28, DR-35 and DR-36 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +157,11 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - A code depended on the previous sample. At ss_cold a late conversion left 2.5 ns of precharge, the mid-scale cells needed 10 ns.
      - Wider precharge PMOS, equal in both mid-scale paths.
      - ``convert_zero_code``; ``vernier_steps`` after a late conversion; the history sequence with and without bypass (``doc/cpu_time.rst``).
+   * - DR-36
+     - moderate
+     - That wide precharge put the converter's power with its encoder at 1.206 mW.
+     - Precharge sized to each cell, equal in slow and fast cells.
+     - ``power_with_encoder``; ``precharge_settled`` rows; 20 mismatch samples in ``make sweeps``.
 
 Second review
 -------------

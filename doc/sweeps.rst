@@ -3,6 +3,32 @@ Longer records
 
 The records below are too long for CI and run from ``make sweeps``. Each was run once on the schematics of the current sources, and its result is kept here whether it meets its limit or not.
 
+DNL over 20 mismatch samples
+----------------------------
+
+``make sweeps`` first runs the one row of ``sweeps/lanetimeadc.sweeps.toml``, ``dnl_mismatch_sweep``: the largest DNL of each of 20 fixed-seed mismatch samples at tt (the ``linearity`` bench; its first 10 samples are the 10 of the CI row), held to the specification's 0.8 LSB, with ``signoff run ... --only =spec --items=dnl_mismatch_sweep``. Each sample takes about 3.4 CPU minutes, so the record is too long for CI. It was run on the sources before and after the precharge devices were sized to each cell (``doc/design_notes.rst``), VTC core and bias extracted, lines and detectors schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sources
+     - Worst of 20 (sample)
+     - Mean of the samples' largest DNL
+     - Samples over the 0.5 LSB stretch goal
+     - Verdict
+   * - Precharge W=1.68 in slow and fast cells (before)
+     - 0.762 LSB (17)
+     - 0.580 LSB
+     - 17 of 20
+     - met
+   * - Precharge W=1.26 in slow and fast cells (present)
+     - 0.765 LSB (17)
+     - 0.572 LSB
+     - 16 of 20
+     - met
+
+No sample has a missing code. The worst samples (9 and 17) moved by less than 0.015 LSB, because their widest codes come from mismatch other than the precharge devices'.
+
 Offset over 200 samples
 -----------------------
 
