@@ -21,7 +21,7 @@ The block-run times are the per-run lines of the clean-clone run at commit 7d778
      - ``minutes``
    * - convert (17 conversions, 720 ns, 0.1 ns step argument, KLU with device bypass; at tt the encoder's 83 standard cells on transistors too)
      - 12.9 min at tt, 11.4 and 9.5 min at ss_cold and ff_hot (wall time of each run in a ``signoff run`` outside CI, seven runs on eight cores)
-     - 2.5 GB
+     - 2.5 GB, and up to 2.9 GB at tt (the peak of the clean-clone run at commit b167cad)
      - 3 (tt, ss_cold, ff_hot)
      - 34 min
      - 40
@@ -278,6 +278,8 @@ Whole CI run
      - 65 min 20 s, 117.9 CPU minutes (6981 s user, 95 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` spent 3168 s of wall time on the spec group of ``lanetimeadc`` and 702 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. The lock check was not applicable there, because the clone had no ``../shared/lock`` beside it. This is within the 140 CPU minutes allowed and the 80 minutes on 2 cores, and over the 110 CPU minutes aimed at. The 23 ``vernier_steps`` runs of the spec group took 41.5 CPU minutes.
    * - Commit 397794c (records and plot script only on top of 7d778b0), the same command on a clean clone beside ``../shared``, so that the lock check ran, with nothing else running on the machine
      - 80 min 36 s, 147.8 CPU minutes (8744 s user, 125 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 4024 s on the spec group of ``lanetimeadc`` and 758 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for the other three. The same ``vernier_steps`` runs took 147 CPU s each on average against 108 s in the run before, on the same decks, so the machine ran about a third slower; this run is over the 140 CPU minutes and the 80 minutes on 2 cores (``signoff/pending``, ``ci_cpu``).
+   * - Commit b167cad (precharge sized to each cell, the encoder's cells on transistors in ``convert`` at tt), the same command on a clean clone beside ``../shared``, with nothing else running on the machine
+     - 61 min 36 s, 112.5 CPU minutes (6683 s user, 67 s system), peak 2.9 GB a process; 294 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 3033 s on the spec group of ``lanetimeadc`` and 619 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. Its figures equal those of a ``signoff run`` of the same sources on eight cores.
 
 Design benches outside CI
 -------------------------
