@@ -49,7 +49,7 @@ build/bench/vernier_nodesets.inc: spice/vernier.spice scripts/idle_nodesets.tcl
 	tclsh scripts/idle_nodesets.tcl $< xv $@
 
 # Map the encoder onto standard cells, and compile that gate-level encoder for d_cosim
-CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_LIBRARY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 rtl: build/rtl/encoder_cosim.vvp build/rtl/encoder_gates.spice
 
 build/rtl/encoder_gates.v: rtl/encoder.sv scripts/encoder_gates.tcl
@@ -59,11 +59,11 @@ build/rtl/encoder_gates.v: rtl/encoder.sv scripts/encoder_gates.tcl
 
 # The same gates as a SPICE subcircuit, which the whole-converter bench runs on transistors at tt
 build/rtl/encoder_gates.spice: build/rtl/encoder_gates.v scripts/encoder_spice.tcl
-	tclsh scripts/encoder_spice.tcl $< $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice $@
+	tclsh scripts/encoder_spice.tcl $< $(CELL_LIBRARY)/spice/sky130_fd_sc_hd.spice $@
 
 build/rtl/encoder_cosim.vvp: build/rtl/encoder_gates.v rtl/encoder_cosim.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s encoder_cosim -o $@ \
-		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $^
+		$(CELL_LIBRARY)/verilog/primitives.v $(CELL_LIBRARY)/verilog/sky130_fd_sc_hd.v $^
 
 # Whole converter at typical
 typ: build

@@ -3,14 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] testing.tcl]
 source [file join $root scripts encoder_flow.tcl]
 
-# Return a case file's text
-proc case_text {name} {
-    set channel [open [file join $::cases $name] r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 set slacks {setup_slack_ns hold_slack_ns}
 
 test encoder_flow-1.1 {a corner session gives both slacks} -body {

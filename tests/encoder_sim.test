@@ -3,14 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] testing.tcl]
 source [file join $root scripts encoder_sim.tcl]
 
-# Read a case log
-proc case_text {name} {
-    set channel [open [file join $::cases $name]]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 test encoder_sim-1.1 {a clean run reads zero and zero} -body {
     encoder_figures [case_text encoder_sim_good.log]
 } -result {failures 0 unknown_outputs 0}

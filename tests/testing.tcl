@@ -10,6 +10,14 @@ foreach script {figures vtc_fit fullscale offset ramp_codes code_edges startup i
     source [file join $root scripts $script.tcl]
 }
 
+# Read a file of tests/cases
+proc case_text {name} {
+    set channel [open [file join $::cases $name] r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Compare numbers with a relative tolerance of 1e-9, nested lists by element, other words exactly
 proc near_match {expected actual} {
     if {[llength $expected] != [llength $actual]} {
