@@ -76,18 +76,18 @@ C {devices/lab_pin.sym} 420 500 0 0 {name=l40 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 460 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 500 0 0 {name=l42 sig_type=std_logic lab=VDD}
 T {Restoring inverter pull-up, 2:1 for a trip near mid-supply} 480 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 500 0 0 {name=MBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 500 0 0 {name=MBN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 470 0 0 {name=l43 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 640 500 0 0 {name=l44 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 680 530 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 680 500 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {Tap buffer input, minimum load on OUT} 700 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 500 0 0 {name=MBP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Tap buffer pull-down, twice the narrowest, because the kit gives the narrowest NMOS four times its area's threshold sigma and this edge times the tap} 700 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 500 0 0 {name=MBP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 530 0 0 {name=l47 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 860 500 0 0 {name=l48 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 900 470 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 900 500 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {Tap buffer input, 2:1} 920 480 0 0 0.2 0.2 {}
+T {Tap buffer pull-up, narrowest, so the pair loads OUT as much as before; it only restores the buffer while ARM is low} 920 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MTN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 470 0 0 {name=l51 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l52 sig_type=std_logic lab=buffer}

@@ -55,18 +55,18 @@ C {devices/lab_pin.sym} 200 300 0 0 {name=l26 sig_type=std_logic lab=starved}
 C {devices/lab_pin.sym} 240 270 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 300 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {Restoring inverter pull-up, 2:1 for a trip near mid-supply} 260 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MBN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MBN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 460 270 0 0 {name=l29 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l30 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 460 330 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {Tap buffer input, minimum load on OUT} 480 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 300 0 0 {name=MBP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Tap buffer pull-down, twice the narrowest, because the kit gives the narrowest NMOS four times its area's threshold sigma and this edge times the tap} 480 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 660 300 0 0 {name=MBP W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 680 330 0 0 {name=l33 sig_type=std_logic lab=buffer}
 C {devices/lab_pin.sym} 640 300 0 0 {name=l34 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 680 270 0 0 {name=l35 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 300 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {Tap buffer input, 2:1} 700 280 0 0 0.2 0.2 {}
+T {Tap buffer pull-up, narrowest, so the pair loads OUT as much as before; it only restores the buffer while ARM is low} 700 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 300 0 0 {name=MTN W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l37 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l38 sig_type=std_logic lab=buffer}

@@ -206,7 +206,7 @@ Back-to-back block runs
 History sequence
 ----------------
 
-Design-review finding DR-35 asks for one whole-converter sequence that converts the same input after different previous samples, with and without device bypass. A copy of ``benches/convert.sp`` outside the repository, whose inputs were replaced by the differential sequence 0, -208, 0, 0, 0, +208, 0, -208, +120, 0, +120, +208, +120, -208, -120, +208, -120 mV (one level a conversion, the first discarded as in ``convert``), ran through ``signoff sim signoff/lanetimeadc.toml convert --corner NAME`` on the present sources (VTC core and bias extracted), once with ``.options klu bypass=1`` as in CI and once with ``.options klu`` only. The codes were read from the deck's own ``code_`` lines, because ``convert_post`` judges a ramp and stops on this sequence.
+Design-review finding DR-35 asks for one whole-converter sequence that converts the same input after different previous samples, with and without device bypass. A copy of ``benches/convert.sp`` outside the repository, whose inputs were replaced by the differential sequence 0, -208, 0, 0, 0, +208, 0, -208, +120, 0, +120, +208, +120, -208, -120, +208, -120 mV (one level a conversion, the first discarded as in ``convert``), ran through ``signoff sim signoff/lanetimeadc.toml convert --corner NAME`` on the sources before the tap buffer was resized (VTC core and bias extracted), once with ``.options klu bypass=1`` as in CI and once with ``.options klu`` only. The codes were read from the deck's own ``code_`` lines, because ``convert_post`` judges a ramp and stops on this sequence.
 
 .. list-table::
    :header-rows: 1

@@ -55,14 +55,14 @@ The three corners of the sign-off run tie process, supply, temperature and the R
      - 0.0009%
      - startup
 
-The first column is also ff_hot's point at 1.62 V and 105 C of the range rows below, which CI now runs on the present sources: there the full scale reads 587.8 mVpp and the VTC deviation 0.850%, so the 515.7 mVpp and 1.21% of this table belong to the sources of that earlier run.
+The first column is also ff_hot's point at 1.62 V and 105 C of the range rows below, which CI now runs on the present sources: there the full scale reads 589.7 mVpp and the VTC deviation 0.850%, so the 515.7 mVpp and 1.21% of this table belong to the sources of that earlier run.
 
 The full scale misses at every crossing. The VTC gain follows the beta multiplier's current and the MIM corner, as it should, but the step does not follow it, because the starving source of a delay cell works partly in triode and the restoring inverter trips well past mid-supply (``doc/design_notes.rst``, the note on full scale against supply). At the three sign-off corners these effects largely cancel, which is why the ``fullscale`` row is met there and not here. The VTC's deviation from a line also misses at 1.62 V with fast devices at 105 C. ``convert`` and ``linearity`` were not run at the crossings. These cases are listed in ``signoff/pending`` under ``crossings`` until the cells are mended.
 
 Range rows in CI
 ----------------
 
-The locked limits judge the full scale and the VTC's deviation from a line at 1.62 V and 1.98 V by -40 C and 105 C of each corner, keeping that corner's process and R and C (``fullscale_range`` and ``vtc_linearity_range``), and the project's ``precharge_settled_range`` holds every starved node within 1 mV of VDD at the sampling edge after the latest conversion at the same points. The figures below come from ``signoff run`` of the clean-clone ``.ci/run`` on the sources with the precharge sized to each cell (``fullscale`` and ``vtc``, extracted VTC core and bias, schematic lines).
+The locked limits judge the full scale and the VTC's deviation from a line at 1.62 V and 1.98 V by -40 C and 105 C of each corner, keeping that corner's process and R and C (``fullscale_range`` and ``vtc_linearity_range``), and the project's ``precharge_settled_range`` holds every starved node within 1 mV of VDD at the sampling edge after the latest conversion at the same points. The figures below come from ``signoff run`` of the clean-clone ``.ci/run`` on the sources with the tap buffer resized against mismatch (``fullscale`` and ``vtc``, extracted VTC core and bias, schematic lines).
 
 .. list-table::
    :header-rows: 1
@@ -72,55 +72,55 @@ The locked limits judge the full scale and the VTC's deviation from a line at 1.
      - VTC deviation from its best-fit line (1% of range)
      - Largest distance of a starved node from VDD at the sampling edge (1 mV, project rows)
    * - tt, -40 C, 1.62 V
-     - 339.3 mVpp
+     - 339.9 mVpp
      - 0.0237%
-     - 0.000 mV
+     - 0.001 mV
    * - tt, -40 C, 1.98 V
-     - 262.5 mVpp (misses)
-     - 0.00807%
-     - 0.004 mV
+     - 263.8 mVpp (misses)
+     - 0.00948%
+     - 0.017 mV
    * - tt, 105 C, 1.62 V
-     - 462.5 mVpp (misses)
+     - 463.0 mVpp (misses)
      - 0.395%
-     - 0.050 mV
+     - 0.049 mV
    * - tt, 105 C, 1.98 V
-     - 284.6 mVpp (misses)
-     - 0.0885%
+     - 284.7 mVpp (misses)
+     - 0.0881%
      - 0.044 mV
    * - ss, -40 C, 1.62 V (ss_cold)
-     - 331.2 mVpp
+     - 331.4 mVpp
      - 0.00605%
-     - 0.956 mV
+     - 0.953 mV
    * - ss, -40 C, 1.98 V
-     - 255.2 mVpp (misses)
-     - 0.00595%
+     - 256.3 mVpp (misses)
+     - 0.00607%
      - 0.001 mV
    * - ss, 105 C, 1.62 V
-     - 410.8 mVpp (misses)
+     - 410.9 mVpp (misses)
      - 0.216%
-     - 0.056 mV
+     - 0.051 mV
    * - ss, 105 C, 1.98 V
-     - 263.9 mVpp (misses)
+     - 264.3 mVpp (misses)
      - 0.0164%
-     - 0.048 mV
+     - 0.047 mV
    * - ff, -40 C, 1.62 V
-     - 347.4 mVpp
+     - 348.2 mVpp
      - 0.182%
      - 0.003 mV
    * - ff, -40 C, 1.98 V
-     - 270.2 mVpp (misses)
-     - 0.0374%
+     - 269.8 mVpp (misses)
+     - 0.0361%
      - 0.024 mV
    * - ff, 105 C, 1.62 V
-     - 587.8 mVpp (misses)
+     - 589.7 mVpp (misses)
      - 0.850%
      - 0.047 mV
    * - ff, 105 C, 1.98 V (ff_hot)
-     - 333.5 mVpp
-     - 0.408%
+     - 334.5 mVpp
+     - 0.410%
      - 0.044 mV
 
-``vtc_linearity_range`` is met at every point, 0.850% at worst, and ``precharge_settled_range`` at every point, 0.956 mV at worst (ss_cold). ``fullscale_range`` misses at 8 of the 12 points: the full scale falls as VDD rises at every process and temperature, and grows with temperature at 1.62 V, because the cells' step does not follow the VTC gain (``doc/design_notes.rst``, full scale against supply). The row stays in ``signoff/pending``.
+``vtc_linearity_range`` is met at every point, 0.850% at worst, and ``precharge_settled_range`` at every point, 0.953 mV at worst (ss_cold). ``fullscale_range`` misses at 8 of the 12 points: the full scale falls as VDD rises at every process and temperature, and grows with temperature at 1.62 V, because the cells' step does not follow the VTC gain (``doc/design_notes.rst``, full scale against supply). The row stays in ``signoff/pending``.
 
 Supply and temperature at each corner
 -------------------------------------

@@ -99,14 +99,14 @@ Timing of a conversion
      - The top-plate precharge opens (the sampling instant), the input switches open, the bottom plates go to VSS and the discharge sources turn on.
    * - 5.57 ns at tt (2.76 to 11.51 ns over the corners)
      - At zero input both top plates reach the trip level. A larger VINP gives an earlier START and a higher code.
-   * - up to 15.70 ns at tt (9.63 to 29.15 ns over the corners)
+   * - up to 15.69 ns at tt (9.60 to 29.14 ns over the corners)
      - The edges run down the lines, and the last detector decides. Every decision must come within 30 ns, which leaves the encoder 10 ns for its input path and setup.
    * - 20 ns
      - CLK rises. The top plates precharge to VDD and the bottom plates track the input. Once both line ends have fired, ``line_reset`` pulls ARM low after its hold-off, and every cell of the lines is precharged until CLK falls.
    * - 40 ns
      - CLK falls. The encoder registers code[5:0] from T[62:0], and the next sample is taken.
 
-The decision times come from ``convert`` with the drawn VTC core and bias extracted. For inputs within the ramp's 130% of full scale, every decision falls within 30 ns at the three corners. An input far beyond full scale fails at ss_cold: its START or STOP comes so late that the lines end after the next sampling edge, ``line_reset`` acts only while CLK is high and so does not re-arm them, and the conversion that follows reads wrong. A late conversion leaves the least time to precharge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV), ARM falls 2.65 ns before CLK (``fullscale``, ``precharge_ns``), and at that sampling edge every starved node is within 0.956 mV of VDD (``precharge_short_mv``; within 0.066 mV at the other corners and at 1.62 and 1.98 V by -40 and 105 C of each).
+The decision times come from ``convert`` with the drawn VTC core and bias extracted. For inputs within the ramp's 130% of full scale, every decision falls within 30 ns at the three corners. An input far beyond full scale fails at ss_cold: its START or STOP comes so late that the lines end after the next sampling edge, ``line_reset`` acts only while CLK is high and so does not re-arm them, and the conversion that follows reads wrong. A late conversion leaves the least time to precharge. At ss_cold, after a conversion of the ramp's most negative input (-208 mV), ARM falls 2.65 ns before CLK (``fullscale``, ``precharge_ns``), and at that sampling edge every starved node is within 0.953 mV of VDD (``precharge_short_mv``; within 0.051 mV at the other corners and at 1.62 and 1.98 V by -40 and 105 C of each).
 
 Results
 -------
@@ -132,58 +132,58 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - Latest detector decision after CLK falls
      - 30 ns
-     - 15.70 ns
-     - 29.15 ns
-     - 9.63 ns
+     - 15.69 ns
+     - 29.14 ns
+     - 9.60 ns
      - convert
      - extracted
    * - Zero-input code read off the ramp (32 ideal)
      - 29 to 35
      - 31.60
-     - 31.10
-     - 34.01
+     - 31.50
+     - 33.92
      - convert
      - extracted
    * - Converter power at 25 MS/s on the 16-sample ramp: macro and encoder
      - 1.2 mW at tt
-     - 1.1918 mW (1.1809 + 0.0109)
+     - 1.1946 mW (1.1837 + 0.0109)
      -
      -
      - convert
      - extracted; encoder's sky130_fd_sc_hd cells on transistors, own supply
    * - Macro supply power at 25 MS/s
      -
-     - 1.181 mW
-     - 0.909 mW
-     - 1.842 mW
+     - 1.184 mW
+     - 0.912 mW
+     - 1.839 mW
      - convert
      - extracted
    * - Full scale times 1.8 V/VDD
      - 288 to 352 mVpp
-     - 295.8 mVpp
-     - 331.2 mVpp
-     - 333.5 mVpp
+     - 296.4 mVpp
+     - 331.4 mVpp
+     - 334.5 mVpp
      - fullscale
      - extracted
    * - VTC deviation from its best-fit line, of the delay range
      - 1%
-     - 0.0558%
+     - 0.0557%
      - 0.00605%
-     - 0.408%
+     - 0.410%
      - vtc
      - extracted
    * - Full scale times 1.8 V/VDD at 1.62 and 1.98 V by -40 and 105 C of each corner (misses at 8 of 12 points)
      - 288 to 352 mVpp
-     - 262.5 to 462.5 mVpp
-     - 255.2 to 410.8 mVpp
-     - 270.2 to 587.8 mVpp
+     - 263.8 to 463.0 mVpp
+     - 256.3 to 410.9 mVpp
+     - 269.8 to 589.7 mVpp
      - fullscale
      - extracted
    * - VTC deviation at 1.62 and 1.98 V by -40 and 105 C of each corner
      - 1%
-     - 0.00807 to 0.395%
-     - 0.00595 to 0.216%
-     - 0.0374 to 0.850%
+     - 0.00948 to 0.395%
+     - 0.00605 to 0.216%
+     - 0.0361 to 0.850%
      - vtc
      - extracted
    * - VTC gain
@@ -209,21 +209,21 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - DNL, largest magnitude
      - 0.8 LSB
-     - 0.047 LSB
-     - 0.016 LSB
-     - 0.110 LSB
+     - 0.072 LSB
+     - 0.043 LSB
+     - 0.127 LSB
      - linearity
      - extracted
    * - DNL, worst of 10 mismatch samples
      - 0.8 LSB
-     - 0.748 LSB
+     - 0.470 LSB
      -
      -
      - linearity
      - extracted
-   * - DNL, worst of 20 mismatch samples
+   * - DNL, worst of 60 mismatch samples
      - 0.8 LSB
-     - 0.765 LSB
+     - 0.513 LSB
      -
      -
      - linearity (``make sweeps``)
@@ -237,16 +237,16 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - INL, largest magnitude
      -
-     - 0.35 LSB
-     - 0.12 LSB
-     - 0.74 LSB
+     - 0.39 LSB
+     - 0.15 LSB
+     - 0.73 LSB
      - linearity
      - extracted
    * - SNDR, 5.902 MHz at -1 dBFS, 4096 samples
      - 31 dB
-     - 35.32 dB
-     - 36.04 dB
-     - 34.46 dB
+     - 35.34 dB
+     - 35.86 dB
+     - 34.44 dB
      - model
      - model
    * - Model full scale against the transistors'
@@ -272,15 +272,15 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - extracted
    * - Zero-input code (32 ideal)
      -
-     - 31.95
-     - 31.00
-     - 34.06
+     - 31.94
+     - 31.03
+     - 34.01
      - fullscale
      - extracted
    * - Vernier step
      -
-     - 48.8 ps
-     - 91.9 ps
+     - 48.9 ps
+     - 92.0 ps
      - 29.0 ps
      - fullscale
      - schematic lines
@@ -299,7 +299,7 @@ Every figure comes from the ``signoff run`` of the clean-clone ``.ci/run`` on th
      - encoder_flow
      - routed, Liberty at tt
 
-The specification's 1.2 mW holds the converter's power, the macro's and the encoder's together. ``convert`` maps ``rtl/encoder.sv`` onto sky130_fd_sc_hd cells, and at tt runs those cells on transistors from their own supply in the same deck, loading T[62:0]; the mean supply power of each over the 16 conversions of the ramp gives 1.1809 mW for the macro and 0.0109 mW for the encoder, 1.1918 mW in all. The clock buffer that drives CLK is not counted. The routed flow's vectorless figure (0.035 mW) assumes more input activity than the converter's codes give.
+The specification's 1.2 mW holds the converter's power, the macro's and the encoder's together. ``convert`` maps ``rtl/encoder.sv`` onto sky130_fd_sc_hd cells, and at tt runs those cells on transistors from their own supply in the same deck, loading T[62:0]; the mean supply power of each over the 16 conversions of the ramp gives 1.1837 mW for the macro and 0.0109 mW for the encoder, 1.1946 mW in all. The clock buffer that drives CLK is not counted. The routed flow's vectorless figure (0.035 mW) assumes more input activity than the converter's codes give.
 
 The offset rows are the VTC's alone, because the offset bench times START against STOP. The mid-scale delay, the line biases and the detectors add offset of their own, so the converter's offset sigma is larger; no run of this project has measured it.
 
@@ -359,9 +359,9 @@ Each plot below is drawn by ``make plots`` (``scripts/plot_data.tcl`` and the gn
 Open items
 ----------
 
-- The specification's row ``fullscale_range`` misses: at 1.62 and 1.98 V by -40 and 105 C of each corner the full scale times 1.8 V/VDD reads 255.2 to 587.8 mVpp against 288 to 352 mVpp, and it leaves its limits at the R and C crossings too (``doc/crossings.rst``), because the cells' step follows the supply more than the VTC gain does.
-- The DNL stretch goal of 0.5 LSB under mismatch is missed (0.748 LSB over the 10 samples of CI, 0.765 LSB over the 20 of ``make sweeps``).
-- The zero-input code of the block runs at ff_hot sits 2.06 LSB from 32, outside the 1.5 LSB of the plan.
+- The specification's row ``fullscale_range`` misses: at 1.62 and 1.98 V by -40 and 105 C of each corner the full scale times 1.8 V/VDD reads 256.3 to 589.7 mVpp against 288 to 352 mVpp, and it leaves its limits at the R and C crossings too (``doc/crossings.rst``), because the cells' step follows the supply more than the VTC gain does.
+- The DNL stretch goal of 0.5 LSB under mismatch is met over the 10 samples of CI (0.470 LSB) but not over the 60 of ``make sweeps`` (0.513 LSB in sample 36, the only one of the 60 over 0.5 LSB).
+- The zero-input code of the block runs at ff_hot sits 2.01 LSB from 32, outside the 1.5 LSB of the plan.
 - At ff, -40 C and 1.62 V the whole converter's operating point leaves its bias unsettled, and the first samples of the ramp read high (``doc/crossings.rst``).
 
 ``signoff/pending`` lists every open item with its reason.

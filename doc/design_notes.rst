@@ -417,6 +417,22 @@ A fast cell, with one unit, settles more slowly for its width than a slow cell, 
 The cells now carry 1.26 um in two fingers in the slow and fast cells, 5.04 um in the mid-scale cells and 4.28 um in the lead cells, so that the lead path carries the STOP path's 4 x 5.04 + 1.26 um, and 204 um in all hang on ARM instead of 279. In the ``signoff run`` of these sources outside CI the converter reads 1.18091 + 0.01089 = 1.19180 mW at tt (the macro 0.015 mW lower), the largest distance from VDD 0.956 mV at ss_cold and at most 0.066 mV elsewhere, the zero-input code 31.60, 31.10 and 34.01 at tt, ss_cold and ff_hot, the latest decision 15.70, 29.15 and 9.63 ns, and ``fullscale_range`` misses at the same 8 of 12 points as before, from 255.2 to 587.8 mVpp (257.5 to 585.3 before). The 20 mismatch samples read 0.765 LSB at worst (sample 17, 0.762 before) and a mean of 0.572 LSB (0.580 before); 16 of the 20 miss the 0.5 LSB stretch row (17 before). The worst samples move little, because their widest codes come from other mismatch than the precharge devices'.
 
 
+Tap buffer against mismatch
+---------------------------
+
+**DNL under mismatch within 0.8 LSB by chance.** The 20 samples of ``make sweeps`` read 0.765 LSB at worst after the precharge was sized to each cell, and another set of 20 draws read 0.816 LSB. The record now runs 60 fixed-seed samples (``sweeps/lanetimeadc.sweeps.toml``). On the sources before the repair it read 0.834 LSB at worst (sample 29) and 0.826 LSB in sample 40, so it misses the 0.8 LSB limit. Its mean of the samples' largest DNL was 0.569 LSB, and 45 of the 60 samples missed the 0.5 LSB stretch goal.
+
+Each code width is the step of its own stage (the slow cell less the fast cell) plus the difference between the thresholds of two neighbouring detectors, and each tap time carries its own cell's tap buffer. Taken over all codes of that record, less each sample's mean step, the width spreads by 0.227 LSB (sigma): 0.138 LSB from the slow taps, 0.130 LSB from the fast taps and 0.122 LSB from the detector pairs.
+
+A scratch bench outside the repository split the taps by device. It runs a chain of seven slow and seven fast cells on the two line biases for each device, shifts that device's threshold by the kit's mismatch sigma in the third cell only (a voltage source in series with its gate), and reads every tap against an unshifted chain in the same run (tt, ``ngspice -b`` on the cells of the ``linearity`` run folder). A tap time that moves alone enters two code widths, one with each sign. The buffer NMOS (W=0.42 L=0.15) moved its own tap by 3.8 ps in the slow cell and 3.6 ps in the fast cell, because the kit scales the threshold mismatch of its standard NMOS by a geometry factor that reaches about four at the narrowest width (55 mV sigma), and because this device alone pulls the buffer node down through the tap driver's gates. It gave 5.4 and 5.2 ps of code-width sigma, out of 5.6 and 5.3 ps from all the devices of the two cells. The restoring PMOS came next with 1.2 and 0.9 ps, and every other device gave less than 0.6 ps. The same test on the detector fixture of ``detector_offsets`` gave 3.3 ps per detector, most of it from the reference leg (M3, W=0.5, 2.6 ps), then M2 and M4 (1.3 ps each).
+
+The tap buffer now has an NMOS of W=0.84 and a PMOS of W=0.42, the reverse of before, so its two gates load OUT as before. The PMOS only restores the buffer node while ARM is low. The bench then gives 2.0 and 1.6 ps from the buffer NMOS and 3.1 ps of code-width sigma from both lines, against 7.7 ps. The detector fixtures of ``detector_offsets`` and ``benches/detector.sp`` carry the same buffer.
+
+In the ``signoff run`` of these sources outside CI the 60-sample record reads 0.513 LSB at worst (sample 36), a mean of 0.362 LSB and one sample over 0.5 LSB, and the code width spreads by 0.142 LSB (0.060 and 0.056 LSB from the slow and fast taps, 0.115 LSB from the detector pairs). Sample 29, the worst before, reads 0.458 LSB. The 10 samples of CI read 0.470 LSB at worst (0.748 before), which also meets the 0.5 LSB stretch goal. The converter's power with its encoder rose from 1.1918 to 1.1946 mW at tt, with 1.1837 mW for the macro, and every other row holds at every corner where it held: the zero-input code of ``convert`` reads 31.60, 31.50 and 33.92 at tt, ss_cold and ff_hot, the latest decision 15.69, 29.14 and 9.60 ns, the full scale times 1.8 V/VDD 296.4, 331.4 and 334.5 mVpp, the largest distance of a starved node from VDD 0.953 mV (ss_cold), and ``fullscale_range`` misses at the same 8 of 12 points, from 256.3 to 589.7 mVpp (255.2 to 587.8 before).
+
+The reference leg of the detector was not changed. Two scratch sizings at the same W/L (W=1 L=0.3 and W=1.5 L=0.45) moved the nominal threshold so far that most fixtures of ``detector_offsets`` fell outside its bracket, so the detector would need its own redesign and a new check of its decision time at ss_cold. The 60-sample record shows that the lines alone leave enough margin.
+
+
 Open
 ----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28, DR-35 and DR-36 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
+The plan was reviewed before any circuit existed, by reading and hand calculation against the specification and the PDK's model files. No simulation was run in the review. The table keeps each finding with the fix that the plan now carries and the test or run that covers it. Findings DR-17 to DR-28 and DR-35 to DR-37 came later, from reading the transistor cuts and their runs, and their fixes are in the design. A run that is named here but has not been made yet is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,12 @@ The plan was reviewed before any circuit existed, by reading and hand calculatio
      - moderate
      - That wide precharge put the converter's power with its encoder at 1.206 mW.
      - Precharge sized to each cell, equal in slow and fast cells.
-     - ``power_with_encoder``; ``precharge_settled`` rows; 20 mismatch samples in ``make sweeps``.
+     - ``power_with_encoder``; ``precharge_settled`` rows; mismatch samples in ``make sweeps``.
+   * - DR-37
+     - moderate
+     - DNL under mismatch met 0.8 LSB only by its draws (0.834 LSB over 60). The narrowest tap-buffer NMOS moved its tap 3.8 ps a sigma.
+     - Tap buffer NMOS W=0.84, PMOS W=0.42.
+     - ``dnl_mismatch_sweep`` over 60 samples in ``make sweeps``.
 
 Second review
 -------------

@@ -1,33 +1,61 @@
 Longer records
 ==============
 
-The records below are too long for CI and run from ``make sweeps``. Each was run once on the schematics of the current sources, and its result is kept here whether it meets its limit or not.
+The records below are too long for CI and run from ``make sweeps``. Each record names the sources it was run on, and its result is kept here whether it meets its limit or not.
 
-DNL over 20 mismatch samples
+DNL over 60 mismatch samples
 ----------------------------
 
-``make sweeps`` first runs the one row of ``sweeps/lanetimeadc.sweeps.toml``, ``dnl_mismatch_sweep``: the largest DNL of each of 20 fixed-seed mismatch samples at tt (the ``linearity`` bench; its first 10 samples are the 10 of the CI row), held to the specification's 0.8 LSB, with ``signoff run ... --only =spec --items=dnl_mismatch_sweep``. Each sample takes about 3.4 CPU minutes, so the record is too long for CI. It was run on the sources before and after the precharge devices were sized to each cell (``doc/design_notes.rst``), VTC core and bias extracted, lines and detectors schematic:
+``make sweeps`` first runs the one row of ``sweeps/lanetimeadc.sweeps.toml``, ``dnl_mismatch_sweep``: the largest DNL of each of 60 fixed-seed mismatch samples at tt (the ``linearity`` bench; its first 10 samples are the 10 of the CI row), held to the specification's 0.8 LSB, with ``signoff run ... --only =spec --items=dnl_mismatch_sweep``. Each sample takes about 3.4 CPU minutes and holds about 2.4 GB while its lines run, so the record is too long for CI. Run it with at most six jobs on a 24 GB machine. It was run on the sources before and after the tap buffer was resized (``doc/design_notes.rst``, tap buffer against mismatch), VTC core and bias extracted, lines and detectors schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Sources
-     - Worst of 20 (sample)
+     - Worst of 60 (sample)
+     - Next worst
      - Mean of the samples' largest DNL
      - Samples over the 0.5 LSB stretch goal
      - Verdict
-   * - Precharge W=1.68 in slow and fast cells (before)
-     - 0.762 LSB (17)
-     - 0.580 LSB
-     - 17 of 20
-     - met
-   * - Precharge W=1.26 in slow and fast cells (present)
-     - 0.765 LSB (17)
-     - 0.572 LSB
-     - 16 of 20
+   * - Tap buffer NMOS W=0.42, PMOS W=0.84 (before)
+     - 0.834 LSB (29)
+     - 0.826 LSB (40), 0.772 LSB (45)
+     - 0.569 LSB
+     - 45 of 60
+     - missed
+   * - Tap buffer NMOS W=0.84, PMOS W=0.42 (present)
+     - 0.513 LSB (36)
+     - 0.499 LSB (17), 0.497 LSB (45)
+     - 0.362 LSB
+     - 1 of 60
      - met
 
-No sample has a missing code. The worst samples (9 and 17) moved by less than 0.015 LSB, because their widest codes come from mismatch other than the precharge devices'.
+No sample has a missing code. Running beside other simulations, the machine ran out of memory and the kernel ended the line runs of 12 samples of the first record (37, 38, 41 and 43 to 51) and of one sample of the second (4), so those samples gave no value in their ``signoff run``. Each was then run again with ``ngspice -b`` on the decks that its ``signoff run`` had written in its own folder (the same seed and netlists), and its DNL was taken from the three logs through ``scripts/code_edges.tcl``. The figures above include them.
+
+Taken over every code of each record, less each sample's mean step, the code width spreads by 0.227 LSB (sigma) before the change, 0.138 LSB from the slow taps, 0.130 LSB from the fast taps and 0.122 LSB from the detector pairs, and by 0.142 LSB after it (0.060, 0.056 and 0.115 LSB).
+
+Step sizes
+~~~~~~~~~~
+
+The DNL is a difference of picosecond figures, so it was checked against finer steps on three samples of the present sources (3, 17 and 36, the worst of the CI row and the two worst of the record): the lines at a 5 ps step argument instead of 20 ps, the VTC at 5 ps instead of 25 ps, and each detector bisected 13 times instead of 9 (a bracket of 0.025 ps instead of 0.4 ps) with a 2.5 ps step instead of 50 ps, all on copies of the samples' decks outside the repository (``ngspice -b``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Largest DNL at the CI steps (code)
+     - Largest DNL at the finer steps (code)
+   * - 3
+     - 0.470 LSB (62)
+     - 0.383 LSB (62)
+   * - 17
+     - 0.499 LSB (13)
+     - 0.545 LSB (13)
+   * - 36
+     - 0.513 LSB (14)
+     - 0.413 LSB (14)
+
+The steps of CI are therefore not converged: a sample's largest DNL moves by up to 0.1 LSB, and the step reads 1.1 to 1.4% larger at the finer steps. Most of the DNL change comes from the lines. Between the two runs of sample 17 the neighbouring tap times moved by 0.8 ps (slow line) and 1.6 ps (fast line) sigma, up to 4 ps, and the detector thresholds by 0.4 ps. A finer line step about doubles the CPU of each ``vernier_steps`` run, which the CI budget does not hold, so this is open in ``signoff/pending`` (``linearity_steps``). The 60-sample record above runs at the steps of CI, and its worst sample stays 0.29 LSB inside the 0.8 LSB limit, well beyond these moves.
 
 Offset over 200 samples
 -----------------------
@@ -39,7 +67,7 @@ The record before the first output inverter of ``vtc_half`` was enlarged, on the
 Model on the mismatch sets
 --------------------------
 
-With the present trip PMOS (W=14 L=0.65), the same command read an SNDR of 35.56 dB on the nominal run and 33.90 to 35.22 dB over the 10 samples (sigma 0.40 dB), every sample above 31 dB. The table below is the first record, made with the earlier W=6 L=1 trip PMOS.
+These records were made on sources before the tap buffer was resized and were not repeated on the present ones. With the trip PMOS of the present VTC core (W=14 L=0.65), the same command read an SNDR of 35.56 dB on the nominal run and 33.90 to 35.22 dB over the 10 samples (sigma 0.40 dB), every sample above 31 dB. The table below is the first record, made with the earlier W=6 L=1 trip PMOS.
 
 ``signoff sim signoff/lanetimeadc.toml model --corner tt --samples 10`` (the second command of ``make sweeps``) fits the real-number model to each of the 10 fixed-seed mismatch samples at tt and converts the -1 dBFS tone of that sample's full scale. The samples use the seeds of the ``linearity`` bench's 10 samples in CI, so each model is built on the same mismatch draw of the VTC, the lines and the detectors. The blocks are the drawn VTC core and bias extracted, the rest schematic.
 

@@ -23,58 +23,58 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset and the 20-sample DNL come from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset and the 60-sample DNL come from `make sweeps` on the same sources.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
 ```
 tt       0 0 0 4 10 16 22 28 34 41 46 52 58 63 63 63
-ss_cold  0 0 0 4 10 15 21 28 34 40 46 51 57 63 63 63
-ff_hot   0 2 7 11 17 21 26 31 36 41 46 51 55 60 63 63
+ss_cold  0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63
+ff_hot   0 2 7 12 16 21 26 31 36 41 46 50 55 60 63 63
 ```
 
 | Parameter | Limit | Min | Typ (tt) | Max | Run | Source |
 |---|---|---|---|---|---|---|
 | Ramp errors (reversals, a missing 0 or 63, a decision later than 30 ns) | 0 | 0 | 0 | 0 | convert | extracted |
-| Latest detector decision after the sampling edge | 30 ns | 9.63 ns (ff_hot) | 15.70 ns | 29.15 ns (ss_cold) | convert | extracted |
-| Zero-input code read off the ramp (32 ideal) | 29 to 35 | 31.10 (ss_cold) | 31.60 | 34.01 (ff_hot) | convert | extracted |
-| Converter power at 25 MS/s, macro and encoder (0.01089 mW), on the 16-sample ramp | 1.2 mW at tt | | 1.1918 mW | | convert | extracted; encoder's cells on transistors |
-| Macro supply power at 25 MS/s | | 0.909 mW (ss_cold) | 1.181 mW | 1.842 mW (ff_hot) | convert | extracted |
-| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 295.8 mVpp (tt) | 295.8 mVpp | 333.5 mVpp (ff_hot) | fullscale | extracted |
-| VTC deviation from its best-fit line | 1% of range | 0.00605% (ss_cold) | 0.0558% | 0.408% (ff_hot) | vtc | extracted, as the specification judges it |
-| Full scale times 1.8 V/VDD at 1.62 and 1.98 V by -40 and 105 C of each corner | 288 to 352 mVpp | 255.2 mVpp (ss, -40 C, 1.98 V) | | 587.8 mVpp (ff, 105 C, 1.62 V) | fullscale | extracted; misses at 8 of 12 points (`doc/crossings.rst`) |
-| VTC deviation at 1.62 and 1.98 V by -40 and 105 C of each corner | 1% of range | 0.00595% (ss, -40 C, 1.98 V) | | 0.850% (ff, 105 C, 1.62 V) | vtc | extracted |
+| Latest detector decision after the sampling edge | 30 ns | 9.60 ns (ff_hot) | 15.69 ns | 29.14 ns (ss_cold) | convert | extracted |
+| Zero-input code read off the ramp (32 ideal) | 29 to 35 | 31.50 (ss_cold) | 31.60 | 33.92 (ff_hot) | convert | extracted |
+| Converter power at 25 MS/s, macro and encoder (0.01089 mW), on the 16-sample ramp | 1.2 mW at tt | | 1.1946 mW | | convert | extracted; encoder's cells on transistors |
+| Macro supply power at 25 MS/s | | 0.912 mW (ss_cold) | 1.184 mW | 1.839 mW (ff_hot) | convert | extracted |
+| Full scale times 1.8 V/VDD | 288 to 352 mVpp | 296.4 mVpp (tt) | 296.4 mVpp | 334.5 mVpp (ff_hot) | fullscale | extracted |
+| VTC deviation from its best-fit line | 1% of range | 0.00605% (ss_cold) | 0.0557% | 0.410% (ff_hot) | vtc | extracted, as the specification judges it |
+| Full scale times 1.8 V/VDD at 1.62 and 1.98 V by -40 and 105 C of each corner | 288 to 352 mVpp | 256.3 mVpp (ss, -40 C, 1.98 V) | | 589.7 mVpp (ff, 105 C, 1.62 V) | fullscale | extracted; misses at 8 of 12 points (`doc/crossings.rst`) |
+| VTC deviation at 1.62 and 1.98 V by -40 and 105 C of each corner | 1% of range | 0.00605% (ss, -40 C, 1.62 V) | | 0.850% (ff, 105 C, 1.62 V) | vtc | extracted |
 | Input-referred offset sigma of the VTC alone, 20 samples | 6 mV at tt | | 5.05 mV | | offset | extracted, as the specification judges it |
 | Input-referred offset sigma of the VTC alone, 200 samples | | | 5.13 mV | | offset, `make sweeps` | extracted |
-| DNL | 0.8 LSB | 0.016 LSB (ss_cold) | 0.047 LSB | 0.110 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.426 LSB | | 0.748 LSB | linearity | extracted core, schematic lines |
-| DNL, worst of 20 mismatch samples at tt | 0.8 LSB | 0.426 LSB | | 0.765 LSB | linearity, `make sweeps` | extracted core, schematic lines |
+| DNL | 0.8 LSB | 0.043 LSB (ss_cold) | 0.072 LSB | 0.127 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| DNL, worst of 10 mismatch samples at tt | 0.8 LSB | 0.277 LSB | | 0.470 LSB | linearity | extracted core, schematic lines |
+| DNL, worst of 60 mismatch samples at tt | 0.8 LSB | 0.230 LSB | | 0.513 LSB | linearity, `make sweeps` | extracted core, schematic lines |
 | Missing codes, corners and 10 mismatch samples | 0 | 0 | 0 | 0 | linearity | extracted core, schematic lines |
-| INL | | 0.12 LSB (ss_cold) | 0.35 LSB | 0.74 LSB (ff_hot) | linearity | extracted core, schematic lines |
-| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.46 dB (ff_hot) | 35.32 dB | 36.04 dB (ss_cold) | model | model fitted to block runs |
+| INL | | 0.15 LSB (ss_cold) | 0.39 LSB | 0.73 LSB (ff_hot) | linearity | extracted core, schematic lines |
+| SNDR, 5.902 MHz at -1 dBFS, 4096 samples | 31 dB | 34.44 dB (ff_hot) | 35.34 dB | 35.86 dB (ss_cold) | model | model fitted to block runs |
 | Model full scale against the transistors' | 3% at tt | | 0.04% | | model | model against block runs |
 | Input-referred noise, estimate from .noise | | 0.66 mV rms (ss_cold) | 0.76 mV rms | 0.97 mV rms (ff_hot) | model | extracted core, .noise estimate |
 | Bias error 2 us after VDD crosses 1.62 V | 1% | 0% | 0% | 0.0011% (ff_hot) | startup | extracted |
 | VTC gain | | 5.05 ps/mV (ff_hot) | 10.56 ps/mV | 19.74 ps/mV (ss_cold) | fullscale | extracted |
 | Zero-input ramp (CLK fall to START at zero input) | | 2.76 ns (ff_hot) | 5.57 ns | 11.51 ns (ss_cold) | vtc | extracted |
-| Vernier step | | 29.0 ps (ff_hot) | 48.8 ps | 91.9 ps (ss_cold) | fullscale | schematic lines |
-| Slow and fast cell delays | | 105 and 76 ps (ff_hot) | 156 and 107 ps | 275 and 183 ps (ss_cold) | fullscale | schematic lines |
-| Zero-input code (32 ideal) | | 31.00 (ss_cold) | 31.95 | 34.06 (ff_hot) | fullscale | extracted core, schematic lines |
-| Precharge time left before the next sampling edge, after the ramp's most negative input | | 2.65 ns (ss_cold) | 18.87 ns | 19.46 ns (ff_hot) | fullscale | schematic lines |
-| Largest distance of a starved node from VDD at that sampling edge, corners and 1.62 and 1.98 V by -40 and 105 C of each | 1 mV (project) | 0 mV (tt, -40 C, 1.62 V) | 0.030 mV | 0.956 mV (ss_cold) | fullscale | schematic lines |
+| Vernier step | | 29.0 ps (ff_hot) | 48.9 ps | 92.0 ps (ss_cold) | fullscale | schematic lines |
+| Slow and fast cell delays | | 105 and 76 ps (ff_hot) | 156 and 108 ps | 275 and 183 ps (ss_cold) | fullscale | schematic lines |
+| Zero-input code (32 ideal) | | 31.03 (ss_cold) | 31.94 | 34.01 (ff_hot) | fullscale | extracted core, schematic lines |
+| Precharge time left before the next sampling edge, after the ramp's most negative input | | 2.65 ns (ss_cold) | 18.88 ns | 19.46 ns (ff_hot) | fullscale | schematic lines |
+| Largest distance of a starved node from VDD at that sampling edge, corners and 1.62 and 1.98 V by -40 and 105 C of each | 1 mV (project) | 0.001 mV (tt, -40 C, 1.62 V) | 0.021 mV | 0.953 mV (ss_cold) | fullscale | schematic lines |
 | Encoder setup and hold slack, slow corner (ss, -40 C, 1.60 V), 5% derate | 0 ns | | 1.68 and 0.62 ns | | encoder_flow | routed, extracted |
 | Encoder setup and hold slack, fast corner (ff, -40 C, 1.95 V), 5% derate | 0 ns | | 7.84 and 0.19 ns | | encoder_flow | routed, extracted |
 | Encoder route violations, cell area, vectorless power at 25 MHz (inputs toggling at a tenth of the clock rate, not the converter's activity) | 0 | | 0, 1660 um2, 0.035 mW | | encoder_flow | routed; Liberty at tt |
 | Encoder testbench failures and unknown outputs after reset | 0 | | 0 and 0 | | encoder_sim | RTL in Icarus |
 | Area: vtc_half, vtc_clock, bias_core | | | 2643.1, 116.9 and 2761.0 um2 | | `signoff/vtc_half.toml` and the others | drawn |
 
-The block runs of `fullscale`, `linearity` and `model` launch the lines twice on the 25 MHz clock and read the second launch, which follows a conversion of the ramp's most negative input, the conversion that leaves the least time to precharge. At ss_cold that time is 2.65 ns, and every starved node is then within 0.956 mV of VDD (`doc/design_notes.rst`, precharge sized to each cell).
+The block runs of `fullscale`, `linearity` and `model` launch the lines twice on the 25 MHz clock and read the second launch, which follows a conversion of the ramp's most negative input, the conversion that leaves the least time to precharge. At ss_cold that time is 2.65 ns, and every starved node is then within 0.953 mV of VDD (`doc/design_notes.rst`, precharge sized to each cell).
 
 The offset rows are the VTC's alone, because the offset bench times START against STOP. The mid-scale delay, the line biases and the detectors add offset of their own, so the converter's offset sigma is larger; no run of this project has measured it.
 
-The stretch rows read 0.748 LSB for DNL under mismatch (missed) and 35.32 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
+The stretch rows read 0.470 LSB for DNL under mismatch (below 0.5 LSB, met) and 35.34 dB for SNDR at tt (above 34 dB, met). The planted faults in CI: `startup_open` (the start-up injector's drain cut in the schematic and in the drawing script) fails `bias_startup`, `encoder_bit2_tap` (one tap of the encoder's tree one place low) fails `encoder_bench`, and `top_strap_left_off` (one C_S unit's top-plate strap left out of `layout/vtc_half.tcl`) fails LVS in `signoff/vtc_half.toml`. The model fault `model_mid_source_wide` (a mid-scale source drawn 16 um wide instead of 12 um) fails `sndr`.
 
-`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the present sources a run without bypass gave codes within one code and a latest decision within 0.07 ns at every corner (`doc/cpu_time.rst`). `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines and 25 ps on the VTC; a run with a five times smaller step read the full scale 1.4% higher at tt on the single-launch deck that came before the two launches, and was not repeated since.
+`convert` runs ngspice's KLU solver with device bypass to stay inside the CI budget. On the sources before the tap buffer was resized, a run without bypass gave codes within one code and a latest decision within 0.07 ns at every corner (`doc/cpu_time.rst`). `fullscale`, `linearity` and `model` read picoseconds from block runs without bypass, with a 20 ps step argument on the lines and 25 ps on the VTC. Runs of three mismatch samples at tt with a four times smaller step on the lines and a five times smaller one on the VTC read the step 1.1 to 1.4% larger and moved each sample's largest DNL by up to 0.1 LSB (`doc/sweeps.rst`, step sizes), so these steps are not converged; this is open in `signoff/pending`.
 
 `model_agreement` compares the model's full scale with a transistor full scale taken from the same block runs, so it checks how the model is built rather than the blocks themselves (`signoff/pending`, `model_reference`). The noise figure is an estimate from a `.noise` run of one half-cell (discharge current noise over the ramp, and kT/C of the top-plate reset and the bottom-plate sample), without line jitter or detector noise.
 
@@ -112,7 +112,7 @@ make typ     # the whole converter at tt, 27 C, 1.8 V: prints the 16 ramp codes
 make test    # builds from source, runs the Tcl tests and signoff run, prints signoff/pending
 ```
 
-`make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the DNL over 20 mismatch samples at tt (`sweeps/lanetimeadc.sweeps.toml`, a `signoff run` of its one row), the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
+`make layout` draws the three blocks with Magic and writes their pictures, `make model` fits the model at tt and prints its spectrum figures, and `make encoder` runs the encoder's flow and prints its slack, routing, area and power. `make corners` repeats the ramp at every corner and runs the mismatch samples of the offset and linearity benches, and `make sweeps` runs the DNL over 60 mismatch samples at tt (`sweeps/lanetimeadc.sweeps.toml`, a `signoff run` of its one row), the 200-sample offset record and the model on the 10 linearity mismatch sets (`doc/sweeps.rst`). `make vernier` rewrites `spice/vernier.spice` from its generator.
 
 `make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 7d778b0 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
@@ -126,7 +126,7 @@ A whole-converter run of ngspice holds 2.5 to 2.9 GB, so `make test` runs one si
 | `doc/design_review.rst` | The design-review findings, their fixes and the run that covers each |
 | `doc/design_notes.rst` | Each design failure met so far, with its cause and fix, and what is still open |
 | `doc/cpu_time.rst` | CPU time and peak memory of every bench |
-| `doc/sweeps.rst` | The longer records of `make sweeps`: the DNL over 20 mismatch samples, the 200-sample offset run and the model on the mismatch sets |
+| `doc/sweeps.rst` | The longer records of `make sweeps`: the DNL over 60 mismatch samples, the 200-sample offset run and the model on the mismatch sets |
 | `doc/crossings.rst` | The short benches at the crossings of the supply, temperature and R and C ranges |
 | `signoff/pending` | Every row and part of the specification that is not met or not built yet |
 
