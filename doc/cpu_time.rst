@@ -254,6 +254,13 @@ Finer step
 
 ``fullscale`` at tt with a five times smaller step argument (4 ps on the lines, 2 ps on the VTC, in a copy of the sources outside the repository) took 8.8 CPU minutes and read 309.23 mVpp, a step of 49.70 ps and cell delays of 158.77 and 109.07 ps, against 305.08 mVpp, 49.02 ps, 159.78 and 110.76 ps with the CI settings. The CI settings read the full scale 1.4% low.
 
+The same comparison on the DNL of three mismatch samples at tt (5 ps on the lines and the VTC, detector brackets of 0.025 ps at a 2.5 ps step) moved each sample's largest DNL by up to 0.1 LSB and read the step 1.1 to 1.4% larger (``doc/sweeps.rst``, step sizes; ``signoff/pending``, ``linearity_steps``).
+
+Longer records
+--------------
+
+``make sweeps`` runs 60 ``linearity`` samples at tt. In the ``signoff run`` of the present sources (three jobs, beside other runs) a sample took 3.3 CPU minutes on average (``vtc`` 17 s, ``vernier_steps`` 111 s, ``detector_offsets`` 70 s), 197 CPU minutes in all, with up to 2.4 GB a run. The Makefile runs it with at most six jobs (about 15 GB). Nine runs at once, in two signoff runs on the same machine, ran it out of memory.
+
 Whole CI run
 ------------
 
@@ -280,6 +287,10 @@ Whole CI run
      - 80 min 36 s, 147.8 CPU minutes (8744 s user, 125 s system), peak 2.5 GB a process; 286 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 4024 s on the spec group of ``lanetimeadc`` and 758 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for the other three. The same ``vernier_steps`` runs took 147 CPU s each on average against 108 s in the run before, on the same decks, so the machine ran about a third slower; this run is over the 140 CPU minutes and the 80 minutes on 2 cores (``signoff/pending``, ``ci_cpu``).
    * - Commit b167cad (precharge sized to each cell, the encoder's cells on transistors in ``convert`` at tt), the same command on a clean clone beside ``../shared``, with nothing else running on the machine
      - 61 min 36 s, 112.5 CPU minutes (6683 s user, 67 s system), peak 2.9 GB a process; 294 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 3033 s on the spec group of ``lanetimeadc`` and 619 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. Its figures equal those of a ``signoff run`` of the same sources on eight cores.
+   * - Commit f0825f7 (test and Makefile tidying on top of b167cad), the same command
+     - 61 min 30 s, 112.9 CPU minutes; 294 tcltests passed, 0 failed, and the same verdicts.
+   * - Commit e1fa429 (tap buffer resized against mismatch), the same command on a clean clone beside ``../shared``, with up to four design runs pinned to cores 2 to 7 for most of it
+     - 61 min 12 s, 113.3 CPU minutes (6752 s user, 44 s system), peak 2.9 GB a process; 294 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 3135 s on the spec group of ``lanetimeadc`` and 499 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. Its results table equals that of a ``signoff run`` of the same sources on eight cores.
 
 Design benches outside CI
 -------------------------

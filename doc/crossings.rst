@@ -125,7 +125,7 @@ The locked limits judge the full scale and the VTC's deviation from a line at 1.
 Supply and temperature at each corner
 -------------------------------------
 
-Each of the three corners was also run at every combination of 1.62 V and 1.98 V with -40 C and 105 C, keeping that corner's process and R and C (``signoff sim signoff/lanetimeadc.toml convert --corner NAME --at vdd=1.62,1.98 --at temp=-40,105``, outside CI, and ``fullscale`` from the ``signoff run`` of the same sources, on the sources with the precharge sized to each cell). ``convert`` is the whole converter on its 16-sample ramp, ``fullscale`` the block runs, whose second launch of the lines follows a conversion of the ramp's most negative input. The corner's own point (ss at -40 C and 1.62 V, ff at 105 C and 1.98 V) is the sign-off corner.
+Each of the three corners was also run at every combination of 1.62 V and 1.98 V with -40 C and 105 C, keeping that corner's process and R and C (``signoff sim signoff/lanetimeadc.toml convert --corner NAME --at vdd=1.62,1.98 --at temp=-40,105``, outside CI, and ``fullscale`` from the ``signoff run`` of the same sources, on the sources with the tap buffer resized against mismatch). ``convert`` is the whole converter on its 16-sample ramp, ``fullscale`` the block runs, whose second launch of the lines follows a conversion of the ramp's most negative input. The corner's own point (ss at -40 C and 1.62 V, ff at 105 C and 1.98 V) is the sign-off corner.
 
 .. list-table::
    :header-rows: 1
@@ -138,93 +138,93 @@ Each of the three corners was also run at every combination of 1.62 V and 1.98 V
      - Precharge time left
      - Full scale times 1.8 V/VDD
    * - tt, -40 C, 1.62 V
-     - ``0 0 0 4 10 16 22 28 34 40 46 52 57 63 63 63``
+     - ``0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63``
      - 0
      - 21.21 ns
-     - 31.4, 31.23
+     - 31.5, 31.27
      - 12.10 ns
-     - 339.3 mVpp
+     - 339.9 mVpp
    * - tt, -40 C, 1.98 V
-     - ``0 0 0 3 9 16 22 29 36 42 48 55 61 63 63 63``
+     - ``0 0 0 3 9 16 22 28 35 41 47 54 60 63 63 63``
      - 0
-     - 18.43 ns
-     - 32.6, 32.34
-     - 16.84 ns
-     - 262.5 mVpp
+     - 18.40 ns
+     - 32.0, 32.17
+     - 16.86 ns
+     - 263.8 mVpp
    * - tt, 105 C, 1.62 V
-     - ``0 3 8 12 16 20 24 29 33 37 42 46 50 54 58 62``
+     - ``0 3 8 12 16 20 24 29 33 37 41 46 50 54 58 62``
      - 1
-     - 14.86 ns
-     - 31.3, 31.22
-     - 18.65 ns
-     - 462.5 mVpp
+     - 14.82 ns
+     - 31.3, 31.21
+     - 18.67 ns
+     - 463.0 mVpp
    * - tt, 105 C, 1.98 V
-     - ``0 0 1 7 13 18 24 30 36 41 47 53 58 63 63 63``
+     - ``0 0 1 7 13 18 24 30 36 41 47 53 59 63 63 63``
      - 0
-     - 12.60 ns
-     - 33.2, 33.31
+     - 12.58 ns
+     - 33.3, 33.30
      - 19.42 ns
-     - 284.6 mVpp
+     - 284.7 mVpp
    * - ss, -40 C, 1.62 V
-     - ``0 0 0 4 10 15 21 28 34 40 46 51 57 63 63 63``
+     - ``0 0 0 4 10 16 22 28 34 40 46 52 58 63 63 63``
      - 0
-     - 29.15 ns
-     - 31.1, 31.00
+     - 29.14 ns
+     - 31.5, 31.03
      - 2.65 ns
-     - 331.2 mVpp
+     - 331.4 mVpp
    * - ss, -40 C, 1.98 V
-     - ``0 0 0 2 8 15 21 28 35 41 47 54 61 63 63 63``
+     - ``0 0 0 2 8 15 21 28 34 41 48 53 60 63 63 63``
      - 0
-     - 25.19 ns
-     - 31.7, 31.41
-     - 8.92 ns
-     - 255.2 mVpp
+     - 25.16 ns
+     - 31.5, 31.30
+     - 8.93 ns
+     - 256.3 mVpp
    * - ss, 105 C, 1.62 V
-     - ``0 0 4 9 13 18 24 28 33 38 42 47 52 57 61 63``
+     - ``0 0 4 9 14 18 23 28 33 38 42 47 52 56 61 63``
      - 0
-     - 19.65 ns
-     - 30.9, 30.61
-     - 12.35 ns
-     - 410.8 mVpp
+     - 19.66 ns
+     - 30.8, 30.62
+     - 12.38 ns
+     - 410.9 mVpp
    * - ss, 105 C, 1.98 V
-     - ``0 0 0 4 10 17 23 29 35 42 48 54 60 63 63 63``
+     - ``0 0 0 4 10 17 23 29 36 42 48 54 60 63 63 63``
      - 0
-     - 16.67 ns
-     - 32.7, 32.54
-     - 17.61 ns
-     - 263.9 mVpp
+     - 16.66 ns
+     - 32.8, 32.56
+     - 17.63 ns
+     - 264.3 mVpp
    * - ff, -40 C, 1.62 V
-     - ``28 15 11 12 15 19 24 30 35 40 48 53 58 63 63 63``
+     - ``29 16 12 12 15 19 24 30 36 41 46 53 59 63 63 63``
      - 3
-     - 18.05 ns
-     - 35.7, 31.74
+     - 18.18 ns
+     - 35.9, 31.74
      - 19.45 ns
-     - 347.4 mVpp
+     - 348.2 mVpp
    * - ff, -40 C, 1.98 V
-     - ``0 0 0 1 9 16 23 30 36 43 49 55 61 63 63 63``
+     - ``0 0 0 6 12 18 24 30 37 43 49 56 62 63 63 63``
      - 0
-     - 13.09 ns
-     - 32.8, 33.75
+     - 13.11 ns
+     - 34.2, 33.84
      - 19.56 ns
-     - 270.2 mVpp
+     - 269.8 mVpp
    * - ff, 105 C, 1.62 V
-     - ``5 9 13 16 20 23 27 29 33 37 40 43 46 50 53 56``
+     - ``6 9 13 16 20 23 26 30 33 36 40 43 46 50 52 56``
      - 2
-     - 11.39 ns
-     - 31.8, 31.78
+     - 11.36 ns
+     - 31.7, 31.76
      - 19.35 ns
-     - 587.8 mVpp
+     - 589.7 mVpp
    * - ff, 105 C, 1.98 V
-     - ``0 2 7 11 17 21 26 31 36 41 46 51 55 60 63 63``
+     - ``0 2 7 12 16 21 26 31 36 41 46 50 55 60 63 63``
      - 0
-     - 9.63 ns
-     - 34.0, 34.06
+     - 9.60 ns
+     - 33.9, 34.01
      - 19.46 ns
-     - 333.5 mVpp
+     - 334.5 mVpp
 
-The precharge time left before the next sampling edge is shortest at ss, -40 C and 1.62 V (2.65 ns), where every starved node is within 0.956 mV of VDD at that edge (``doc/design_notes.rst``, precharge sized to each cell). Every other point leaves 8.9 ns or more.
+The precharge time left before the next sampling edge is shortest at ss, -40 C and 1.62 V (2.65 ns), where every starved node is within 0.953 mV of VDD at that edge (``doc/design_notes.rst``, precharge sized to each cell). Every other point leaves 8.9 ns or more.
 
 Three points fail:
 
 - tt at 105 C and 1.62 V never reaches code 63, and ff at 105 C and 1.62 V reaches neither end, because the full scale grows to 416 and 529 mV at 1.62 V, as wide as the ramp's 416 mV or wider. The sources before the first precharge change read 418.8 and 533.4 mV there, so this is the full scale against supply of the table above, not the precharge.
-- ff at -40 C and 1.62 V reads 28, 15 and 11 for its first three samples (three reversals). Its operating point was reached only by true gmin stepping, after direct iteration and dynamic gmin stepping failed, and it left the master bias VBN at 1.155 V and the line biases at 0.68 V. Over the first 125 ns of the transient VBN fell to 0.866 V and the line biases rose to 0.99 V, still moving, so the first conversions ran on unsettled line currents. Nodesets on the three bias nodes, ``itl1=500`` and source stepping in place of gmin stepping gave the same state. With the precharge sized to each cell the same happens (``28 15 11 12 15 ...``, true gmin stepping after dynamic gmin stepping failed). The sources before the first precharge change reached their operating point there by dynamic gmin stepping and read ``0 0 0 5 11 17 22 28 34 40 46 52 56 62 63 63`` with no error. This case is open in ``signoff/pending`` (``crossings``).
+- ff at -40 C and 1.62 V reads 29, 16 and 12 for its first three samples (three reversals). Its operating point was reached only by true gmin stepping, after direct iteration and dynamic gmin stepping failed, and it left the master bias VBN at 1.155 V and the line biases at 0.68 V. Over the first 125 ns of the transient VBN fell to 0.866 V and the line biases rose to 0.99 V, still moving, so the first conversions ran on unsettled line currents. Nodesets on the three bias nodes, ``itl1=500`` and source stepping in place of gmin stepping gave the same state. With the precharge sized to each cell the same happened (``28 15 11 12 15 ...``, true gmin stepping after dynamic gmin stepping failed), and with the tap buffer resized it reads ``29 16 12 12 15 ...``. The sources before the first precharge change reached their operating point there by dynamic gmin stepping and read ``0 0 0 5 11 17 22 28 34 40 46 52 56 62 63 63`` with no error. This case is open in ``signoff/pending`` (``crossings``).

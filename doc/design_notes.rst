@@ -362,7 +362,7 @@ The two launches made ``vernier_steps`` the largest share of CI, 22 runs of abou
 Precharge sized to each cell
 ----------------------------
 
-**Power and mismatch DNL of the wide precharge.** The precharge devices of the change above (W=1.68 in every slow and fast cell, 7.56 in the mid-scale cells, 6.38 in the lead cells) hung about 160 um of extra gate on ARM, which falls and rises once a conversion. The ``power`` row judged the macro's supply alone (1.196 mW at tt), and the encoder ran in Icarus, so its power was never added. ``convert`` now maps the encoder onto sky130_fd_sc_hd cells (``scripts/encoder_gates.tcl``), reads the codes through those gates in Icarus, and at tt also runs the same gates on transistors from their own supply, loading T[62:0] (``scripts/encoder_spice.tcl``); the project row ``power_with_encoder`` adds the two mean supply powers over the same 16 conversions. On the sources before the repair it read 1.19592 + 0.01054 = 1.20646 mW against 1.2 mW (``signoff sim ... convert --corner tt``). The DNL under mismatch at tt now also runs over 20 fixed-seed samples from ``make sweeps`` (``sweeps/lanetimeadc.sweeps.toml``). On the sources before the repair it read 0.762 LSB at worst (sample 17) and a mean of the samples' worst DNL of 0.580 LSB, so this bench's draws did not show a miss of 0.8 LSB; they leave a margin of 0.04 LSB.
+**Power and mismatch DNL of the wide precharge.** The precharge devices of the change above (W=1.68 in every slow and fast cell, 7.56 in the mid-scale cells, 6.38 in the lead cells) hung about 160 um of extra gate on ARM, which falls and rises once a conversion. The ``power`` row judged the macro's supply alone (1.196 mW at tt), and the encoder ran in Icarus, so its power was never added. ``convert`` now maps the encoder onto sky130_fd_sc_hd cells (``scripts/encoder_gates.tcl``), reads the codes through those gates in Icarus, and at tt also runs the same gates on transistors from their own supply, loading T[62:0] (``scripts/encoder_spice.tcl``); the project row ``power_with_encoder`` adds the two mean supply powers over the same 16 conversions. On the sources before the repair it read 1.19592 + 0.01054 = 1.20646 mW against 1.2 mW (``signoff sim ... convert --corner tt``). The DNL under mismatch at tt was then also run over 20 fixed-seed samples from ``make sweeps`` (60 since the tap buffer change below). On the sources before the repair it read 0.762 LSB at worst (sample 17) and a mean of the samples' worst DNL of 0.580 LSB, so this bench's draws did not show a miss of 0.8 LSB; they leave a margin of 0.04 LSB.
 
 A ``vernier_steps`` figure, ``precharge_short_mv``, now prints the largest distance from VDD of any starved node at the sampling edge after the late first conversion, and the project rows ``precharge_settled`` and ``precharge_settled_range`` hold it to 1 mV at the corners and at 1.62 and 1.98 V by -40 and 105 C of each. On the wide devices it read 0.026 mV at ss_cold.
 

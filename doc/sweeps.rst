@@ -30,32 +30,64 @@ DNL over 60 mismatch samples
      - 1 of 60
      - met
 
-No sample has a missing code. Running beside other simulations, the machine ran out of memory and the kernel ended the line runs of 12 samples of the first record (37, 38, 41 and 43 to 51) and of one sample of the second (4), so those samples gave no value in their ``signoff run``. Each was then run again with ``ngspice -b`` on the decks that its ``signoff run`` had written in its own folder (the same seed and netlists), and its DNL was taken from the three logs through ``scripts/code_edges.tcl``. The figures above include them.
+No sample has a missing code. Running beside other simulations, the machine ran out of memory and the kernel ended the line runs of 12 samples of the first record (37, 38, 41 and 43 to 51) and of one sample of the second (4), so those samples gave no value in their ``signoff run``. Each was then run again with ``ngspice -b`` on the decks that its ``signoff run`` had written in its own folder (the same seed and netlists), and its DNL was taken from the three logs through ``scripts/code_edges.tcl``. The figures above include them. Sample 4 of the second record read 0.437 LSB this way, the figure that sample 4 of the CI row, the same draw, reads in the clean-clone run.
 
 Taken over every code of each record, less each sample's mean step, the code width spreads by 0.227 LSB (sigma) before the change, 0.138 LSB from the slow taps, 0.130 LSB from the fast taps and 0.122 LSB from the detector pairs, and by 0.142 LSB after it (0.060, 0.056 and 0.115 LSB).
 
 Step sizes
 ~~~~~~~~~~
 
-The DNL is a difference of picosecond figures, so it was checked against finer steps on three samples of the present sources (3, 17 and 36, the worst of the CI row and the two worst of the record): the lines at a 5 ps step argument instead of 20 ps, the VTC at 5 ps instead of 25 ps, and each detector bisected 13 times instead of 9 (a bracket of 0.025 ps instead of 0.4 ps) with a 2.5 ps step instead of 50 ps, all on copies of the samples' decks outside the repository (``ngspice -b``).
+The DNL is a difference of picosecond figures, so it was checked against finer steps on three samples of the present sources (3, 17 and 36, the worst of the CI row and the two worst of the record): the lines at a 5 ps step argument instead of 20 ps, the VTC at 5 ps instead of 25 ps, and each detector bisected 13 times instead of 9 (a bracket of 0.025 ps instead of 0.4 ps) with a 2.5 ps step instead of 50 ps, all on copies of the samples' decks outside the repository (``ngspice -b``). The ten samples with the widest DNL at the CI steps were also run with the lines at 10 ps and each detector bisected 13 times at a 5 ps step, the VTC at the CI step. In nine of the ten samples the largest DNL falls on the same code at every step, and in sample 58 on the neighbouring code.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - Largest DNL at the CI steps (code)
-     - Largest DNL at the finer steps (code)
-   * - 3
-     - 0.470 LSB (62)
-     - 0.383 LSB (62)
-   * - 17
-     - 0.499 LSB (13)
-     - 0.545 LSB (13)
+     - Largest DNL at the CI steps
+     - Lines at 10 ps, detectors at 5 ps
+     - Lines and VTC at 5 ps, detectors at 2.5 ps
    * - 36
-     - 0.513 LSB (14)
-     - 0.413 LSB (14)
+     - 0.513 LSB
+     - 0.428 LSB
+     - 0.413 LSB
+   * - 17
+     - 0.499 LSB
+     - 0.529 LSB
+     - 0.544 LSB
+   * - 45
+     - 0.497 LSB
+     - 0.436 LSB
+     - not run
+   * - 55
+     - 0.491 LSB
+     - 0.408 LSB
+     - not run
+   * - 20
+     - 0.480 LSB
+     - 0.422 LSB
+     - not run
+   * - 3
+     - 0.470 LSB
+     - 0.387 LSB
+     - 0.383 LSB
+   * - 29
+     - 0.458 LSB
+     - 0.405 LSB
+     - not run
+   * - 11
+     - 0.453 LSB
+     - 0.450 LSB
+     - not run
+   * - 58
+     - 0.452 LSB
+     - 0.381 LSB
+     - not run
+   * - 21
+     - 0.439 LSB
+     - 0.363 LSB
+     - not run
 
-The steps of CI are therefore not converged: a sample's largest DNL moves by up to 0.1 LSB, and the step reads 1.1 to 1.4% larger at the finer steps. Most of the DNL change comes from the lines. Between the two runs of sample 17 the neighbouring tap times moved by 0.8 ps (slow line) and 1.6 ps (fast line) sigma, up to 4 ps, and the detector thresholds by 0.4 ps. A finer line step about doubles the CPU of each ``vernier_steps`` run, which the CI budget does not hold, so this is open in ``signoff/pending`` (``linearity_steps``). The 60-sample record above runs at the steps of CI, and its worst sample stays 0.29 LSB inside the 0.8 LSB limit, well beyond these moves.
+The steps of CI are therefore not converged: a sample's largest DNL moves by up to 0.1 LSB, and the step reads 1.1 to 1.4% larger at the finer steps. Most of the DNL change comes from the lines. Between the two runs of sample 17 the neighbouring tap times moved by 0.8 ps (slow line) and 1.6 ps (fast line) sigma, up to 4 ps, and the detector thresholds by 0.4 ps. A finer line step about doubles the CPU of each ``vernier_steps`` run, which the CI budget does not hold, so this is open in ``signoff/pending`` (``linearity_steps``). The 60-sample record above runs at the steps of CI. At the finer steps its ten widest samples read 0.529 LSB at worst (sample 17), 0.27 LSB inside the 0.8 LSB limit.
 
 Offset over 200 samples
 -----------------------

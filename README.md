@@ -116,7 +116,7 @@ make test    # builds from source, runs the Tcl tests and signoff run, prints si
 
 `make plots` draws the datasheet plots (`doc/figures/vtc.png`, `linearity.png`, `spectrum.png` and `fullscale.png`) from a finished `signoff run`. `scripts/plot_data.tcl` reads the run folder and writes the data into `build/plots`, and the gnuplot scripts in `scripts/plots/` draw it. Each plot names its run and netlist. The committed plots come from the clean-clone run at commit 7d778b0 (`make plots PLOT_RUN=/path/to/clone/build/signoff/lanetimeadc/spec`). Without `PLOT_RUN` the plots are made from this tree's own `build/signoff/lanetimeadc/spec`.
 
-A whole-converter run of ngspice holds 2.5 to 2.9 GB, so `make test` runs one simulation a core and at most six at once (at most 17.4 GB). A whole `.ci/run` on a clean clone at commit b167cad, beside the locked files so that the lock check ran, took 61 min 36 s on 2 cores (`taskset -c 0,1`, nothing else running) and 112.5 CPU minutes, printed 294 passed, 0 failed, and ended in `SIGNOFF OPEN` for `lanetimeadc` (only `fullscale_range` open) and `SIGNOFF PASS` for the other three configurations, with every planted fault caught (`doc/cpu_time.rst`). That is within the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself and over the 110 CPU minutes it aims at; an earlier run of other sources took 147.8 CPU minutes on a slow spell of the machine (`signoff/pending`, `ci_cpu`).
+A whole-converter run of ngspice holds 2.5 to 2.9 GB, so `make test` runs one simulation a core and at most six at once (at most 17.4 GB). A whole `.ci/run` on a clean clone at commit e1fa429, beside the locked files so that the lock check ran, took 61 min 12 s on 2 cores (`taskset -c 0,1`, with design runs pinned to the other cores) and 113.3 CPU minutes, printed 294 passed, 0 failed, and ended in `SIGNOFF OPEN` for `lanetimeadc` (only `fullscale_range` open) and `SIGNOFF PASS` for the other three configurations, with every planted fault caught (`doc/cpu_time.rst`). That is within the 140 CPU minutes and the 80 minutes on 2 cores that the project allows itself and over the 110 CPU minutes it aims at; an earlier run of other sources took 147.8 CPU minutes on a slow spell of the machine (`signoff/pending`, `ci_cpu`).
 
 ## Documents
 
