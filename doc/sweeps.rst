@@ -22,13 +22,13 @@ DNL over 60 mismatch samples
      - 0.826 LSB (40), 0.772 LSB (45)
      - 0.569 LSB
      - 45 of 60
-     - missed
+     - missed (two samples over 0.8 LSB)
    * - Tap buffer NMOS W=0.84, PMOS W=0.42 (present)
      - 0.513 LSB (36)
      - 0.499 LSB (17), 0.497 LSB (45)
      - 0.362 LSB
      - 1 of 60
-     - met
+     - met, with sample 4 from its rerun; the ``signoff run`` itself failed the row for that sample's missing value
 
 No sample has a missing code. Running beside other simulations, the machine ran out of memory and the kernel ended the line runs of 12 samples of the first record (37, 38, 41 and 43 to 51) and of one sample of the second (4), so those samples gave no value in their ``signoff run``. Each was then run again with ``ngspice -b`` on the decks that its ``signoff run`` had written in its own folder (the same seed and netlists), and its DNL was taken from the three logs through ``scripts/code_edges.tcl``. The figures above include them. Sample 4 of the second record read 0.437 LSB this way, the figure that sample 4 of the CI row, the same draw, reads in the clean-clone run.
 
