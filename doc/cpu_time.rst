@@ -291,6 +291,8 @@ Whole CI run
      - 61 min 30 s, 112.9 CPU minutes; 294 tcltests passed, 0 failed, and the same verdicts.
    * - Commit e1fa429 (tap buffer resized against mismatch), the same command on a clean clone beside ``../shared``, with up to four design runs pinned to cores 2 to 7 for most of it
      - 61 min 12 s, 113.3 CPU minutes (6752 s user, 44 s system), peak 2.9 GB a process; 294 tcltests passed, 0 failed. ``signoff run`` passed the lock check of every configuration, spent 3135 s on the spec group of ``lanetimeadc`` and 499 s on its faults, and ended in ``SIGNOFF OPEN`` for ``lanetimeadc`` (only ``fullscale_range`` open), with every planted fault caught, and in ``SIGNOFF PASS`` for ``bias_core``, ``vtc_clock`` and ``vtc_half``. Its results table equals that of a ``signoff run`` of the same sources on eight cores.
+   * - Commit 6bc743e (records on top of e1fa429), the same command, with nothing else running on the machine
+     - 62 min 41 s, 115.2 CPU minutes (6869 s user, 45 s system); 294 tcltests passed, 0 failed, and the same verdicts, every planted fault caught.
 
 Design benches outside CI
 -------------------------
