@@ -23,7 +23,7 @@ The VTC core (`vtc_half`, `vtc_clock`) and `bias_core` are drawn in Magic, and e
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 200-sample offset and the 60-sample DNL come from `make sweeps` on the same sources.
+The datasheet (`doc/datasheet.rst`) gives the pins, operating conditions, timing and these results by corner, with the VTC curve, DNL and INL, the model's spectrum and the full scale against corner. Every figure below comes from the `signoff run` of a clean-clone `.ci/run` on the current sources, unless its run says otherwise. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). "Extracted" means that the VTC core and bias_core are extracted and the rest of the converter is simulated from schematics. `signoff run` ends in `SIGNOFF OPEN` for `lanetimeadc`, because `fullscale_range` misses at the supply and temperature extremes and stands in `signoff/pending`, and in `SIGNOFF PASS` for `bias_core`, `vtc_clock` and `vtc_half`; only `SIGNOFF PASS` is signed off. The project's own open items (the crossings, the operating point at one crossing, the line reference sigma, the mid-scale spread, the linearity CPU time, the CI time and an independent model reference) stay in `signoff/pending` too. The 60-sample DNL comes from `make sweeps` on the same sources, and the 200-sample offset from `make sweeps` on the same VTC core before the tap buffer was resized (`doc/sweeps.rst`); the 20-sample offset row of CI reads 5.05 mV before and after.
 
 Ramp codes of the whole converter (`convert`, extracted), 16 samples from -208 mV to +208 mV differential (130% of the full scale):
 
