@@ -428,7 +428,7 @@ A scratch bench outside the repository split the taps by device. It runs a chain
 
 The tap buffer now has an NMOS of W=0.84 and a PMOS of W=0.42, the reverse of before, so its two gates load OUT as before. The PMOS only restores the buffer node while ARM is low. The bench then gives 2.0 and 1.6 ps from the buffer NMOS and 3.1 ps of code-width sigma from both lines, against 7.7 ps. The detector fixtures of ``detector_offsets`` and ``benches/detector.sp`` carry the same buffer.
 
-In the ``signoff run`` of these sources outside CI the 60-sample record reads 0.513 LSB at worst (sample 36), a mean of 0.362 LSB and one sample over 0.5 LSB, and the code width spreads by 0.142 LSB (0.060 and 0.056 LSB from the slow and fast taps, 0.115 LSB from the detector pairs). Sample 29, the worst before, reads 0.458 LSB. The 10 samples of CI read 0.470 LSB at worst (0.748 before), which also meets the 0.5 LSB stretch goal. The converter's power with its encoder rose from 1.1918 to 1.1946 mW at tt, with 1.1837 mW for the macro, and every other row holds at every corner where it held: the zero-input code of ``convert`` reads 31.60, 31.50 and 33.92 at tt, ss_cold and ff_hot, the latest decision 15.69, 29.14 and 9.60 ns, the full scale times 1.8 V/VDD 296.4, 331.4 and 334.5 mVpp, the largest distance of a starved node from VDD 0.953 mV (ss_cold), and ``fullscale_range`` misses at the same 8 of 12 points, from 256.3 to 589.7 mVpp (255.2 to 587.8 before). ``convert`` at 1.62 and 1.98 V by -40 and 105 C of each corner (``signoff sim`` outside CI, ``doc/crossings.rst``) fails at the same three points as before. The largest move there is ff at -40 C and 1.98 V, whose zero-input code went from 32.8 to 34.2, still inside 29 to 35, and whose operating point now needed dynamic gmin stepping.
+In the ``signoff run`` of these sources outside CI the 60-sample record reads 0.513 LSB at worst (sample 36), a mean of 0.362 LSB and one sample over 0.5 LSB, and the code width spreads by 0.142 LSB (0.060 and 0.056 LSB from the slow and fast taps, 0.115 LSB from the detector pairs). Sample 29, the worst before, reads 0.458 LSB. The 10 samples of CI read 0.470 LSB at worst (0.748 before), which also meets the 0.5 LSB stretch goal. The converter's power with its encoder rose from 1.1918 to 1.1946 mW at tt, with 1.1837 mW for the macro, and every other row holds at every corner where it held: the zero-input code of ``convert`` reads 31.60, 31.50 and 33.92 at tt, ss_cold and ff_hot, the latest decision 15.69, 29.14 and 9.60 ns, the full scale times 1.8 V/VDD 296.4, 331.4 and 334.5 mVpp, the largest distance of a starved node from VDD 0.953 mV (ss_cold), and ``fullscale_range`` misses at the same 8 of 12 points, from 256.3 to 589.7 mVpp (255.2 to 587.8 before). ``convert`` at 1.62 and 1.98 V by -40 and 105 C of each corner (``signoff sim`` outside CI, ``doc/crossings.rst``) fails at the same three points as before. The largest move there is ff at -40 C and 1.98 V, whose zero-input code went from 32.8 to 34.2, still inside 29 to 35; its operating point was reached by dynamic gmin stepping (the earlier runs there were not checked for this).
 
 The reference leg of the detector was not changed. Two scratch sizings at the same W/L (W=1 L=0.3 and W=1.5 L=0.45) moved the nominal threshold so far that 47 of the 63 fixtures of ``detector_offsets`` printed a failed offset, so the detector would need its own redesign and a new check of its decision time at ss_cold. The 60-sample record shows that the lines alone leave enough margin, and at finer steps its ten widest samples read 0.529 LSB at worst (``doc/sweeps.rst``, step sizes).
 
